@@ -1,0 +1,31 @@
+weatherproof-ldo load step
+
+.include spice/ldo.spice
+
+* supply, 0.1 ohm and 1 nH
+vsupply supply 0 pwl 0 0 10u {vdd}
+rsupply supply supply_r 0.1
+lsupply supply_r vin 1n
+
+* reference through 10 kohm, settled before the supply
+vreference reference 0 pwl 0 0 3u 1.2
+rreference reference vref 10k
+
+xdut vin vout vout vref 0 ldo
+
+* 200 pF on-chip load
+xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=10 m=10
+
+* load current, 1 to 30 to 1 mA with 300 ns edges
+iload vout 0 pwl 0 0 10u 1m 60u 1m 60.3u 30m 75u 30m 75.3u 1m
+
+.control
+set num_threads=1
+save v(vout)
+tran 2n 90u 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata load_step.dat v(vout)
+.endc
+
+.end

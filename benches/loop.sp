@@ -1,0 +1,47 @@
+weatherproof-ldo loop gain
+
+.include spice/ldo.spice
+.param iload=1e-3
+
+* supply, 0.1 ohm and 1 nH
+vsupply supply 0 {vdd}
+rsupply supply supply_r 0.1
+lsupply supply_r vin 1n
+
+* reference through 10 kohm
+vreference reference 0 1.2
+rreference reference vref 10k
+
+xdut vin vout vsense vref 0 ldo
+
+* loop broken between the drive side (vout) and the sense side (vsense)
+vinject vout vsense dc 0 ac 1
+iinject 0 vout dc 0 ac 0
+
+* 200 pF on-chip load
+xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=10 m=10
+iload vout 0 {iload}
+
+* start the operating point from the regulating state, ready latch set
+.nodeset v(vout)=1.8 v(vsense)=1.8 v(xdut.fb)=1.2 v(xdut.xea.nready)=0 v(xdut.ready)={vdd}
+
+.control
+set num_threads=1
+op
+let vout_op = v(vout)
+echo "loop: operating point vout $&vout_op V"
+
+* inject a voltage, then a current
+ac dec 20 10 1g
+let tv = -v(vout)/v(vsense)
+alter vinject ac = 0
+alter iinject ac = 1
+ac dec 20 10 1g
+let tv = ac1.tv
+let ti = (1 - i(vinject))/i(vinject)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat tv ti
+.endc
+
+.end

@@ -1,0 +1,39 @@
+weatherproof-ldo supply rejection
+
+.include spice/ldo.spice
+
+* supply with ripple, 0.1 ohm and 1 nH
+vsupply supply 0 dc {vdd} ac 1
+rsupply supply supply_r 0.1
+lsupply supply_r vin 1n
+
+* reference through 10 kohm
+vreference reference 0 1.2
+rreference reference vref 10k
+
+xdut vin vout vout vref 0 ldo
+
+* 200 pF on-chip load, 30 mA
+xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=10 m=10
+iload vout 0 30m
+
+* start the operating point from the regulating state, ready latch set
+.nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(xdut.xea.nready)=0 v(xdut.ready)={vdd}
+
+.control
+set num_threads=1
+op
+let vout_op = v(vout)
+echo "psrr: operating point vout $&vout_op V"
+if abs(vout_op - 1.8) gt 0.2
+  echo "psrr: the operating point does not regulate"
+  quit 1
+end
+
+ac dec 20 100 100meg
+let rejection = -db(v(vout)/v(vin))
+meas ac psrr_10k_db find rejection at=10k
+meas ac psrr_1m_db find rejection at=1meg
+.endc
+
+.end
