@@ -47,18 +47,18 @@ C {lab_pin.sym} 2020 30 0 1 {name=l29 lab=gnd}
 C {lab_pin.sym} 1980 0 0 0 {name=l30 lab=nb}
 C {lab_pin.sym} 2020 0 0 1 {name=l31 lab=gnd}
 T {1 uA tail at light load, sets the light-load unity-gain frequency} 2070 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=MNTA L=1 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=MNTA L=1 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l32 lab=tax}
 C {lab_pin.sym} 20 230 0 1 {name=l33 lab=gnd}
 C {lab_pin.sym} -20 200 0 0 {name=l34 lab=iadapt}
 C {lab_pin.sym} 20 200 0 1 {name=l35 lab=gnd}
-T {replica current over 25, raises the tail with the load} 70 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 200 0 0 {name=MNTL L=2 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {replica current over 12.5, raises the tail with the load} 70 175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 200 0 0 {name=MNTL L=2 W=96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l36 lab=tail}
 C {lab_pin.sym} 420 230 0 1 {name=l37 lab=tax}
 C {lab_pin.sym} 380 200 0 0 {name=l38 lab=nb}
 C {lab_pin.sym} 420 200 0 1 {name=l39 lab=gnd}
-T {limits the adaptive tail to about 12 uA when the pass saturates} 470 175 0 0 0.2 0.2 {}
+T {limits the adaptive tail to about 24 uA when the pass saturates} 470 175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 200 0 0 {name=MN1 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l40 lab=f1}
 C {lab_pin.sym} 820 230 0 1 {name=l41 lab=tail}
@@ -83,18 +83,18 @@ C {lab_pin.sym} 2020 230 0 1 {name=l53 lab=f2}
 C {lab_pin.sym} 1980 200 0 0 {name=l54 lab=pb}
 C {lab_pin.sym} 2020 200 0 1 {name=l55 lab=vin}
 T {1.5 uA, above the whole tail so no branch starves} 2070 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=MNFA L=1 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=MNFA L=1 W=4.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l56 lab=fax}
 C {lab_pin.sym} 20 430 0 1 {name=l57 lab=gnd}
 C {lab_pin.sym} -20 400 0 0 {name=l58 lab=iadapt}
 C {lab_pin.sym} 20 400 0 1 {name=l59 lab=gnd}
-T {replica current over 17 into the adaptive folding mirror} 70 375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 400 0 0 {name=MNFL L=2 W=72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {replica current over 8.3 into the adaptive folding mirror} 70 375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 400 0 0 {name=MNFL L=2 W=144 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l60 lab=pa}
 C {lab_pin.sym} 420 430 0 1 {name=l61 lab=fax}
 C {lab_pin.sym} 380 400 0 0 {name=l62 lab=nb}
 C {lab_pin.sym} 420 400 0 1 {name=l63 lab=gnd}
-T {limits the adaptive folding current to about 18 uA} 470 375 0 0 0.2 0.2 {}
+T {limits the adaptive folding current to about 36 uA} 470 375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 400 0 0 {name=MPFA L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l64 lab=vin}
 C {lab_pin.sym} 820 430 0 1 {name=l65 lab=pa}
