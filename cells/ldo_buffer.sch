@@ -223,12 +223,12 @@ C {lab_pin.sym} 420 1230 0 1 {name=l141 lab=gu}
 C {lab_pin.sym} 380 1200 0 0 {name=l142 lab=ready}
 C {lab_pin.sym} 420 1200 0 1 {name=l143 lab=vin}
 T {equalises the coupling node until ready} 470 1175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1200 0 0 {name=MNU1 L=2 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1200 0 0 {name=MNU1 L=2 W=64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 1 {name=l144 lab=yc}
 C {lab_pin.sym} 820 1230 0 1 {name=l145 lab=gnd}
 C {lab_pin.sym} 780 1200 0 0 {name=l146 lab=gu}
 C {lab_pin.sym} 820 1200 0 1 {name=l147 lab=gnd}
-T {6 uA idle} 870 1175 0 0 0.2 0.2 {}
+T {16 uA idle, 4 to 3 over the threshold so the trip stays near 15 mV when hot} 870 1175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1200 0 0 {name=MNU1C L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=l148 lab=y0}
 C {lab_pin.sym} 1220 1230 0 1 {name=l149 lab=yc}
@@ -241,12 +241,12 @@ C {lab_pin.sym} 1620 1230 0 1 {name=l153 lab=y0}
 C {lab_pin.sym} 1580 1200 0 0 {name=l154 lab=vcp}
 C {lab_pin.sym} 1620 1200 0 1 {name=l155 lab=vin}
 T {cascode holds the threshold at 5 V} 1670 1175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 1200 0 0 {name=MPU1 L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 1200 0 0 {name=MPU1 L=2 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 1 {name=l156 lab=vin}
 C {lab_pin.sym} 2020 1230 0 1 {name=l157 lab=yt}
 C {lab_pin.sym} 1980 1200 0 0 {name=l158 lab=ibias}
 C {lab_pin.sym} 2020 1200 0 1 {name=l159 lab=vin}
-T {3 uA threshold, the shortfall below it flows into MNYD once the sense falls about 40 mV} 2070 1175 0 0 0.2 0.2 {}
+T {12 uA threshold, the shortfall below it flows into MNYD; its size sets how fast y0 rises} 2070 1175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1400 0 0 {name=MNH1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l160 lab=y0}
 C {lab_pin.sym} 20 1430 0 1 {name=l161 lab=gnd}
@@ -258,13 +258,13 @@ C {lab_pin.sym} 420 1370 0 1 {name=l164 lab=y0}
 C {lab_pin.sym} 420 1430 0 1 {name=l165 lab=gnd}
 C {lab_pin.sym} 380 1400 0 0 {name=l166 lab=y0}
 C {lab_pin.sym} 420 1400 0 1 {name=l167 lab=gnd}
-T {takes the shortfall, at most 3 uA} 470 1375 0 0 0.2 0.2 {}
+T {takes the shortfall, at most 12 uA} 470 1375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1400 0 0 {name=MNPD L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 1370 0 1 {name=l168 lab=pg}
 C {lab_pin.sym} 820 1430 0 1 {name=l169 lab=gnd}
 C {lab_pin.sym} 780 1400 0 0 {name=l170 lab=y0}
 C {lab_pin.sym} 820 1400 0 1 {name=l171 lab=gnd}
-T {pg pull-down, 8 times the shortfall, at most 24 uA} 870 1375 0 0 0.2 0.2 {}
+T {pg pull-down, 8 times the shortfall, at most 96 uA} 870 1375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1400 0 0 {name=MNFY L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 1370 0 1 {name=l172 lab=fd}
 C {lab_pin.sym} 1220 1430 0 1 {name=l173 lab=gnd}
@@ -282,7 +282,7 @@ C {lab_pin.sym} 2020 1370 0 1 {name=l180 lab=vin}
 C {lab_pin.sym} 2020 1430 0 1 {name=l181 lab=out}
 C {lab_pin.sym} 1980 1400 0 0 {name=l182 lab=fd}
 C {lab_pin.sym} 2020 1400 0 1 {name=l183 lab=vin}
-T {feed, 100 times the diode, at most about 1.2 mA} 2070 1375 0 0 0.2 0.2 {}
+T {feed, 100 times the diode, at most about 4.8 mA} 2070 1375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1600 0 0 {name=MPOB L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l184 lab=vin}
 C {lab_pin.sym} 20 1630 0 1 {name=l185 lab=nobc}
@@ -327,30 +327,30 @@ C {lab_pin.sym} 420 1830 0 1 {name=l209 lab=go}
 C {lab_pin.sym} 380 1800 0 0 {name=l210 lab=ready}
 C {lab_pin.sym} 420 1800 0 1 {name=l211 lab=vin}
 T {equalises the coupling node until ready} 470 1775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1800 0 0 {name=MNO1L L=2 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1800 0 0 {name=MNO1L L=2 W=96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 1 {name=l212 lab=ol}
 C {lab_pin.sym} 820 1830 0 1 {name=l213 lab=gnd}
 C {lab_pin.sym} 780 1800 0 0 {name=l214 lab=nbb}
 C {lab_pin.sym} 820 1800 0 1 {name=l215 lab=gnd}
-T {limits the detector current to 6 uA} 870 1775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1800 0 0 {name=MNO1 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {limits the detector current to 24 uA} 870 1775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1800 0 0 {name=MNO1 L=2 W=96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 1 {name=l216 lab=oc}
 C {lab_pin.sym} 1220 1830 0 1 {name=l217 lab=ol}
 C {lab_pin.sym} 1180 1800 0 0 {name=l218 lab=go}
 C {lab_pin.sym} 1220 1800 0 1 {name=l219 lab=gnd}
-T {2 uA idle} 1270 1775 0 0 0.2 0.2 {}
+T {12 uA idle, 3 to 4 under the threshold so the trip stays near 15 mV when hot} 1270 1775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1800 0 0 {name=MNO1C L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 1770 0 1 {name=l220 lab=a0}
 C {lab_pin.sym} 1620 1830 0 1 {name=l221 lab=oc}
 C {lab_pin.sym} 1580 1800 0 0 {name=l222 lab=vcn}
 C {lab_pin.sym} 1620 1800 0 1 {name=l223 lab=gnd}
 T {cascode, keeps drain-induced lowering out of the trip level} 1670 1775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 1800 0 0 {name=MPO1 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 1800 0 0 {name=MPO1 L=2 W=64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 1770 0 1 {name=l224 lab=vin}
 C {lab_pin.sym} 2020 1830 0 1 {name=l225 lab=a0}
 C {lab_pin.sym} 1980 1800 0 0 {name=l226 lab=ibias}
 C {lab_pin.sym} 2020 1800 0 1 {name=l227 lab=vin}
-T {4 uA threshold, the excess above it flows from MPAD once the sense rises about 40 mV} 2070 1775 0 0 0.2 0.2 {}
+T {16 uA threshold, the excess above it flows from MPAD} 2070 1775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2000 0 0 {name=MPH3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=l228 lab=vin}
 C {lab_pin.sym} 20 2030 0 1 {name=l229 lab=a0}
@@ -362,13 +362,13 @@ C {lab_pin.sym} 420 1970 0 1 {name=l232 lab=vin}
 C {lab_pin.sym} 420 2030 0 1 {name=l233 lab=a0}
 C {lab_pin.sym} 380 2000 0 0 {name=l234 lab=a0}
 C {lab_pin.sym} 420 2000 0 1 {name=l235 lab=vin}
-T {supplies the excess, at most 2 uA} 470 1975 0 0 0.2 0.2 {}
+T {supplies the excess, at most 8 uA} 470 1975 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 2000 0 0 {name=MPPU L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 1970 0 1 {name=l236 lab=vin}
 C {lab_pin.sym} 820 2030 0 1 {name=l237 lab=pg}
 C {lab_pin.sym} 780 2000 0 0 {name=l238 lab=a0}
 C {lab_pin.sym} 820 2000 0 1 {name=l239 lab=vin}
-T {pg pull-up, 12 times the excess, at most 24 uA} 870 1975 0 0 0.2 0.2 {}
+T {pg pull-up, 12 times the excess, at most 96 uA} 870 1975 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2000 0 0 {name=MPSY L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 1970 0 1 {name=l240 lab=vin}
 C {lab_pin.sym} 1220 2030 0 1 {name=l241 lab=sd}
@@ -386,7 +386,7 @@ C {lab_pin.sym} 2020 1970 0 1 {name=l248 lab=out}
 C {lab_pin.sym} 2020 2030 0 1 {name=l249 lab=gnd}
 C {lab_pin.sym} 1980 2000 0 0 {name=l250 lab=sd}
 C {lab_pin.sym} 2020 2000 0 1 {name=l251 lab=gnd}
-T {sink, 100 times the diode, at most about 0.8 mA} 2070 1975 0 0 0.2 0.2 {}
+T {sink, 100 times the diode, at most about 3.2 mA} 2070 1975 0 0 0.2 0.2 {}
 C {capa.sym} 0 2200 0 0 {name=CW1 value=20f lvs_ignore=short m=1 device="wire load"}
 C {lab_pin.sym} 0 2170 0 1 {name=l252 lab=pg}
 C {lab_pin.sym} 0 2230 0 1 {name=l253 lab=gnd}
