@@ -1,38 +1,37 @@
 ldo_buffer leaf bench
 
 vsup vin 0 {vdd}
+vout out 0 1.8
+vsense sense 0 1.8
 
-* pass gate voltage for 30 mA
+* find the pass gate voltage for 30 mA
 * The servo current only charges the pass gate, so the operating point solves the pass current to exactly 30 mA.
 xpass vin pg30 out30 ldo_pass
 vout30 out30 0 1.8
 bservo 0 pg30 i = 1e-3 * (i(vout30) - 30m)
 
-* gain, pg at vin - 1.2 V, 2 uA stepped to 2.2 uA
-xgain vin 0 in_g pg_g 0 sense_g vin ib_g ia_g ldo_buffer
+* step the input from 2 to 2.2 uA, pg at vin - 1.2 V
+xgain vin 0 in_g pg_g out sense vin ib_g ia_g ldo_buffer
 ibias_g ib_g 0 2u
 iin_g 0 in_g pwl 0 2u 5u 2u 5.001u 2.2u
 vpg_g pg_g 0 {vdd - 1.2}
-vsense_g sense_g 0 1.8
 
-* large signal, pg at mid-range, 10 uA into in, then 10 uA out of in
+* drive 10 uA into the input, then out of it, pg at mid-range
 * The sink is a bench NMOS mirror, so in collapses to ground as at the amplifier output.
-xlarge vin 0 in_l pg_l 0 sense_l vin ib_l ia_l ldo_buffer
+xlarge vin 0 in_l pg_l out sense vin ib_l ia_l ldo_buffer
 ibias_l ib_l 0 2u
 iin_l 0 in_l pwl 0 0 5u 0 5.001u 10u 10u 10u 10.001u 0
 isink_l 0 sink_l pwl 0 0 15u 0 15.001u 10u
 xsinkd sink_l sink_l 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 xsink in_l sink_l 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 vpg_l pg_l 0 {vdd / 2}
-vsense_l sense_l 0 1.8
 
-* pg conductance at the 30 mA gate voltage, stepped 10 mV up and down
-xcond vin 0 in_c pg_c 0 sense_c vin ib_c ia_c ldo_buffer
+* step pg 10 mV up and down from the 30 mA gate voltage
+xcond vin 0 in_c pg_c out sense vin ib_c ia_c ldo_buffer
 ibias_c ib_c 0 2u
 iin_c 0 in_c 0
 epg_c pg_cs 0 pg30 0 1
 vpg_c pg_c pg_cs pwl 0 0 5u 0 5.001u 10m 10u 10m 10.001u -10m
-vsense_c sense_c 0 1.8
 
 .control
 set num_threads=1

@@ -9,7 +9,10 @@ lsupply supply_r vin 1n
 * The feedback input stays low through the ramp and the bias-good delay, rises
 * at 2 mV/us past the ready threshold, then falls to 0.9 vref and to ground.
 vinp inp 0 dc 1.2 ac 0.5
-vinn inn 0 ac 0.5 180 pwl(0 0 20u 0 25u 1.0 30u 1.0 130u 1.2 140u 1.08 160u 1.08 170u 0 180u 0)
+vinn inn_drive 0 ac 0.5 180 pwl(0 0 20u 0 25u 1.0 30u 1.0 130u 1.2 140u 1.08 160u 1.08 170u 0 180u 0)
+
+* trim the feedback input in the offset search
+vtrim inn inn_drive 0
 
 * hold the output at the buffer input voltage
 vout out 0 0.95
@@ -37,112 +40,123 @@ let vdd_final = v(supply)[length(time) - 1]
 let ready_half = 0.5 * vdd_final
 
 * find the first ready edge
-* Preset each measure, because a failed one keeps its old value.
-let ready_threshold_v = 1e99
-let ready_time = 1e99
-meas tran ready_threshold_v find v(inn) when v(ready)=$&ready_half rise=1
-meas tran ready_time when v(ready)=$&ready_half rise=1
-if ready_threshold_v > 1e98
+let count = length(time)
+let position = vector(count)
+let ready_high = v(ready) gt ready_half
+let first = count - vecmax(ready_high * (count - position))
+if first > count - 1
   echo "ea: ready never rose"
   quit 1
 end
+if first < 1
+  echo "ea: ready was high from the start"
+  quit 1
+end
+
+* interpolate the feedback input at the edge
+let ready_v = v(ready)
+let inn_v = v(inn)
+let fraction = (ready_half - ready_v[first - 1]) / (ready_v[first] - ready_v[first - 1])
+let ready_threshold_v = inn_v[first - 1] + fraction * (inn_v[first] - inn_v[first - 1])
 let ready_ratio = ready_threshold_v / 1.2
 
 * check that ready holds as the feedback input falls back to ground
-let after_edge = time gt (ready_time + 2u)
-let ready_lowest = vecmin(v(ready) * after_edge + vdd_final * (1 - after_edge))
+let after_edge = time gt (time[first] + 2u)
+let ready_lowest = vecmin(ready_v * after_edge + vdd_final * (1 - after_edge))
 let ready_holds = ready_lowest gt 0.9 * vdd_final
 echo "ready_threshold_v = $&ready_threshold_v"
 echo "ready_ratio = $&ready_ratio"
 echo "ready_holds = $&ready_holds"
 
-* hold the supply and inputs at their final values
+* hold the supply and the inputs at their final values
 alter vsupply dc = $&vdd_final
 alter vinn dc = 1.2
-save i(vout)
+save all
 
-* measure the amplifier at 0.1 mA load
-echo "ea: gain, offset and current limits at 0.1 mA load"
+* measure gain and offset at 0.1 mA load
+echo "ea: 0.1 mA load"
 alter ireplica dc = 0.5u
+alter vtrim dc = 0
 ac lin 1 100 100
 let gm = real(i(vout))
 set gm1 = "$&gm"
-dc vinn 0.7 1.7 0.5m
-let zero = 1e99
-let below = 1e99
-let above = 1e99
-meas dc zero when i(vout)=0
-meas dc below find i(vout) at=1.198
-meas dc above find i(vout) at=1.202
-if zero > 1e98
-  echo "ea: no zero crossing of the output current at 0.1 mA"
-  quit 1
-end
-let offset = zero - 1.2
-let slope_error = abs((below - above) / 4m / $gm1 - 1)
-if slope_error > 0.1
-  echo "ea: ac gm and dc slope disagree by $&slope_error at 0.1 mA"
-  quit 1
-end
-set offset1 = "$&offset"
-let iout_max = vecmax(i(vout))
-let iout_min = vecmin(i(vout))
-set iout_max1 = "$&iout_max"
-set iout_min1 = "$&iout_min"
 
-* measure the amplifier at 30 mA load
-echo "ea: gain, offset and current limits at 30 mA load"
+* step twice to the zero of the output current
+op
+let trim = i(vout) / $gm1
+alter vtrim dc = $&trim
+op
+let trim = $&trim + i(vout) / $gm1
+alter vtrim dc = $&trim
+op
+let residual = abs(i(vout)) / $gm1
+if residual > 10u
+  echo "ea: offset search missed by $&residual V at 0.1 mA"
+  quit 1
+end
+set offset1 = "$&trim"
+
+* drive the inputs 0.5 V apart both ways
+alter vtrim dc = -0.5
+op
+set iout_max1 = "$&i(vout)"
+alter vtrim dc = 0.5
+op
+set iout_min1 = "$&i(vout)"
+
+* measure gain and offset at 30 mA load
+echo "ea: 30 mA load"
 alter ireplica dc = 150u
+alter vtrim dc = 0
 ac lin 1 100 100
 let gm = real(i(vout))
 set gm2 = "$&gm"
-dc vinn 0.7 1.7 0.5m
-let zero = 1e99
-let below = 1e99
-let above = 1e99
-meas dc zero when i(vout)=0
-meas dc below find i(vout) at=1.198
-meas dc above find i(vout) at=1.202
-if zero > 1e98
-  echo "ea: no zero crossing of the output current at 30 mA"
-  quit 1
-end
-let offset = zero - 1.2
-let slope_error = abs((below - above) / 4m / $gm2 - 1)
-if slope_error > 0.1
-  echo "ea: ac gm and dc slope disagree by $&slope_error at 30 mA"
-  quit 1
-end
-set offset2 = "$&offset"
-let iout_max = vecmax(i(vout))
-let iout_min = vecmin(i(vout))
-set iout_max2 = "$&iout_max"
-set iout_min2 = "$&iout_min"
 
-* measure the amplifier at 50 mA load
-echo "ea: gain, offset at 50 mA load"
+* step twice to the zero of the output current
+op
+let trim = i(vout) / $gm2
+alter vtrim dc = $&trim
+op
+let trim = $&trim + i(vout) / $gm2
+alter vtrim dc = $&trim
+op
+let residual = abs(i(vout)) / $gm2
+if residual > 10u
+  echo "ea: offset search missed by $&residual V at 30 mA"
+  quit 1
+end
+set offset2 = "$&trim"
+
+* drive the inputs 0.5 V apart both ways
+alter vtrim dc = -0.5
+op
+set iout_max2 = "$&i(vout)"
+alter vtrim dc = 0.5
+op
+set iout_min2 = "$&i(vout)"
+
+* measure gain and offset at 50 mA load
+echo "ea: 50 mA load"
 alter ireplica dc = 250u
+alter vtrim dc = 0
 ac lin 1 100 100
 let gm = real(i(vout))
 set gm3 = "$&gm"
-dc vinn 0.7 1.7 0.5m
-let zero = 1e99
-let below = 1e99
-let above = 1e99
-meas dc zero when i(vout)=0
-meas dc below find i(vout) at=1.198
-meas dc above find i(vout) at=1.202
-if zero > 1e98
-  echo "ea: no zero crossing of the output current at 50 mA"
+
+* step twice to the zero of the output current
+op
+let trim = i(vout) / $gm3
+alter vtrim dc = $&trim
+op
+let trim = $&trim + i(vout) / $gm3
+alter vtrim dc = $&trim
+op
+let residual = abs(i(vout)) / $gm3
+if residual > 10u
+  echo "ea: offset search missed by $&residual V at 50 mA"
   quit 1
 end
-let offset = zero - 1.2
-let slope_error = abs((below - above) / 4m / $gm3 - 1)
-if slope_error > 0.1
-  echo "ea: ac gm and dc slope disagree by $&slope_error at 50 mA"
-  quit 1
-end
-set offset3 = "$&offset"
+set offset3 = "$&trim"
 
 * pick the largest offset over load
 let offset_worst = $offset1

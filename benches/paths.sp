@@ -2,13 +2,13 @@ ldo_buffer transient paths
 
 vsup vin 0 {vdd}
 
-* pass gate voltage for 1 mA
+* find the pass gate voltage for 1 mA
 * The servo current only charges the pass gate, so the operating point solves the pass current to exactly 1 mA.
 xpass vin pg1 out1 ldo_pass
 vout1 out1 0 1.8
 bservo 0 pg1 i = 1e-3 * (i(vout1) - 1m)
 
-* buffer with pg and out held, ready high
+* hold pg and out, ready high
 xbuf vin 0 in pg out sense vin ibias iadapt ldo_buffer
 ibias ibias 0 2u
 iin 0 in 0
@@ -51,7 +51,6 @@ let vsense = v(sense)
 let vcouple_under = v(xbuf.gu)
 let vcouple_over = v(xbuf.go)
 linearize ifeed isink ipd ipu ipass vinput vsense vcouple_under vcouple_over
-let grid = 0.1n
 let tripped = 1
 
 * check the bench state
@@ -66,13 +65,13 @@ if (vinput_rest lt 0.5) or (vinput_rest gt 1.3)
   quit 1
 end
 
-* idle currents over the last 0.9 us before the first step
+* average idle currents over the 0.9 us before the first step
 let ifeed_idle_ua = 1e6 * abs(mean(ifeed[40000,49000]))
 let isink_idle_ua = 1e6 * abs(mean(isink[40000,49000]))
 let ipd_idle_ua = 1e6 * abs(mean(ipd[40000,49000]))
 let ipu_idle_ua = 1e6 * abs(mean(ipu[40000,49000]))
 
-* read the step currents from the middle of each edge
+* read currents 10 ns and 20 ns after the middle of each edge
 let ifeed_10ns_ma = 1e3 * ifeed[50105]
 let isink_10ns_ma = 1e3 * isink[90105]
 let ipd_20ns_ua = 1e6 * ipd[130205]

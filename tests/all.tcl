@@ -34,5 +34,5 @@ foreach file [lsort [glob -directory $directory *.test]] {
 
 dict with totals {
     puts "$passed passed, $failed failed, $skipped skipped"
-    exit [expr {$failed > 0}]
+    exit [expr {$failed > 0 || $skipped > 0}]
 }
