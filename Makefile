@@ -5,14 +5,14 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; se
 CELLS := ldo_bias ldo_ea ldo_buffer ldo_pass ldo_divider
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists typical test signoff crossings clean
+.PHONY: all netlists typical test signoff check clean
 
 all: netlists
 
 netlists: $(NETLISTS)
 
 # netlist one leaf and check its port order against the symbol
-build/%.spice: cells/%.sch cells/%.sym
+build/%.spice: cells/%.sch cells/%.sym scripts/check_netlist.tcl
 	@mkdir -p build $(HOME)/.xschem
 	$(XSCHEM) -o build -N $*.spice $<
 	@tclsh scripts/check_netlist.tcl $@ cells/$*.sym
@@ -27,9 +27,12 @@ test:
 signoff: netlists
 	signoff run signoff/ldo.toml
 
-# leaf benches at the corner crossings, results kept in doc/crossings.rst
-crossings: netlists
-	tclsh scripts/crossings.tcl
+# tests, then the whole sign-off with its wall time, then the open items
+check: netlists
+	tclsh tests/all.tcl
+	@start=$$(date +%s); status=0; signoff run signoff/ldo.toml || status=$$?; \
+	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
+	echo "==== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

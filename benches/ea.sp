@@ -84,17 +84,30 @@ set gm1 = "$&gm"
 * step twice to the zero of the output current
 op
 let trim = i(vout) / $gm1
-alter vtrim dc = $&trim
+set trim = "$&trim"
+alter vtrim dc = $trim
 op
-let trim = $&trim + i(vout) / $gm1
-alter vtrim dc = $&trim
+let trim = $trim + i(vout) / $gm1
+set trim = "$&trim"
+alter vtrim dc = $trim
 op
-let residual = abs(i(vout)) / $gm1
+let residual = abs(i(vout) / $gm1)
 if residual > 10u
   echo "ea: offset search missed by $&residual V at 0.1 mA"
   quit 1
 end
-set offset1 = "$&trim"
+set offset1 = "$trim"
+
+* compare the ac gain with a 2 mV dc step
+* A wrong operating point under the ac run would still give a plausible gm.
+let step_trim = $trim + 2m
+alter vtrim dc = $&step_trim
+op
+let slope_error = abs(-i(vout) / 2m / $gm1 - 1)
+if slope_error > 0.1
+  echo "ea: ac gm and dc slope disagree by $&slope_error at 0.1 mA"
+  quit 1
+end
 
 * drive the inputs 0.5 V apart both ways
 alter vtrim dc = -0.5
@@ -115,17 +128,29 @@ set gm2 = "$&gm"
 * step twice to the zero of the output current
 op
 let trim = i(vout) / $gm2
-alter vtrim dc = $&trim
+set trim = "$&trim"
+alter vtrim dc = $trim
 op
-let trim = $&trim + i(vout) / $gm2
-alter vtrim dc = $&trim
+let trim = $trim + i(vout) / $gm2
+set trim = "$&trim"
+alter vtrim dc = $trim
 op
-let residual = abs(i(vout)) / $gm2
+let residual = abs(i(vout) / $gm2)
 if residual > 10u
   echo "ea: offset search missed by $&residual V at 30 mA"
   quit 1
 end
-set offset2 = "$&trim"
+set offset2 = "$trim"
+
+* compare the ac gain with a 2 mV dc step
+let step_trim = $trim + 2m
+alter vtrim dc = $&step_trim
+op
+let slope_error = abs(-i(vout) / 2m / $gm2 - 1)
+if slope_error > 0.1
+  echo "ea: ac gm and dc slope disagree by $&slope_error at 30 mA"
+  quit 1
+end
 
 * drive the inputs 0.5 V apart both ways
 alter vtrim dc = -0.5
@@ -146,17 +171,29 @@ set gm3 = "$&gm"
 * step twice to the zero of the output current
 op
 let trim = i(vout) / $gm3
-alter vtrim dc = $&trim
+set trim = "$&trim"
+alter vtrim dc = $trim
 op
-let trim = $&trim + i(vout) / $gm3
-alter vtrim dc = $&trim
+let trim = $trim + i(vout) / $gm3
+set trim = "$&trim"
+alter vtrim dc = $trim
 op
-let residual = abs(i(vout)) / $gm3
+let residual = abs(i(vout) / $gm3)
 if residual > 10u
   echo "ea: offset search missed by $&residual V at 50 mA"
   quit 1
 end
-set offset3 = "$&trim"
+set offset3 = "$trim"
+
+* compare the ac gain with a 2 mV dc step
+let step_trim = $trim + 2m
+alter vtrim dc = $&step_trim
+op
+let slope_error = abs(-i(vout) / 2m / $gm3 - 1)
+if slope_error > 0.1
+  echo "ea: ac gm and dc slope disagree by $&slope_error at 50 mA"
+  quit 1
+end
 
 * pick the largest offset over load
 let offset_worst = $offset1
