@@ -43,24 +43,24 @@ C {lab_pin.sym} 1620 30 0 1 {name=l27 lab=vcn}
 C {lab_pin.sym} 1580 0 0 0 {name=l28 lab=ibias}
 C {lab_pin.sym} 1620 0 0 1 {name=l29 lab=vin}
 T {1 uA into the cascode bias diode} 1670 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 0 0 0 {name=MNCP L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 0 0 0 {name=MNCP L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l30 lab=vcp}
 C {lab_pin.sym} 2020 30 0 1 {name=l31 lab=gnd}
 C {lab_pin.sym} 1980 0 0 0 {name=l32 lab=vcn}
 C {lab_pin.sym} 2020 0 0 1 {name=l33 lab=gnd}
-T {1 uA into the PMOS cascode bias diode, from vcn so that no bias loop can rest at zero} 2070 -25 0 0 0.2 0.2 {}
+T {1 uA into the PMOS cascode bias diode, from vcn so that no bias loop can rest at zero, L as MNCB} 2070 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 200 0 0 {name=MPCP L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l34 lab=vin}
 C {lab_pin.sym} 20 230 0 1 {name=l35 lab=vcp}
 C {lab_pin.sym} -20 200 0 0 {name=l36 lab=vcp}
 C {lab_pin.sym} 20 200 0 1 {name=l37 lab=vin}
 T {narrow diode puts the PMOS cascode gate about 1.5 V below vin} 70 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 200 0 0 {name=MNCB L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 200 0 0 {name=MNCB L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l38 lab=vcn}
 C {lab_pin.sym} 420 230 0 1 {name=l39 lab=gnd}
 C {lab_pin.sym} 380 200 0 0 {name=l40 lab=vcn}
 C {lab_pin.sym} 420 200 0 1 {name=l41 lab=gnd}
-T {narrow diode puts the cascode gate about 0.25 V above the input diode} 470 175 0 0 0.2 0.2 {}
+T {long diode puts the cascode gate about 0.45 V above the input diode, so MNO keeps 0.35 V} 470 175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 200 0 0 {name=MNAB L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l42 lab=pab}
 C {lab_pin.sym} 820 230 0 1 {name=l43 lab=gnd}
@@ -79,13 +79,13 @@ C {lab_pin.sym} 1620 230 0 1 {name=l51 lab=abx}
 C {lab_pin.sym} 1580 200 0 0 {name=l52 lab=nbb}
 C {lab_pin.sym} 1620 200 0 1 {name=l53 lab=gnd}
 T {limits the adaptive share to about 12 uA when the pass saturates} 1670 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 200 0 0 {name=MPAB L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 200 0 0 {name=MPAB L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 170 0 1 {name=l54 lab=vin}
 C {lab_pin.sym} 2020 230 0 1 {name=l55 lab=pab}
 C {lab_pin.sym} 1980 200 0 0 {name=l56 lab=pab}
 C {lab_pin.sym} 2020 200 0 1 {name=l57 lab=vin}
-T {core bias diode} 2070 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=MPIN L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {core bias diode, W/L 5 as MPO} 2070 175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=MPIN L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l58 lab=vin}
 C {lab_pin.sym} 20 430 0 1 {name=l59 lab=inc}
 C {lab_pin.sym} -20 400 0 0 {name=l60 lab=pab}
@@ -97,13 +97,13 @@ C {lab_pin.sym} 420 430 0 1 {name=l63 lab=in}
 C {lab_pin.sym} 380 400 0 0 {name=l64 lab=vcp}
 C {lab_pin.sym} 420 400 0 1 {name=l65 lab=vin}
 T {cascode holds the input bias at 5 V} 470 375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 400 0 0 {name=MNI L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 400 0 0 {name=MNI L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l66 lab=in}
 C {lab_pin.sym} 820 430 0 1 {name=l67 lab=gnd}
 C {lab_pin.sym} 780 400 0 0 {name=l68 lab=in}
 C {lab_pin.sym} 820 400 0 1 {name=l69 lab=gnd}
-T {input diode, holds in near 0.8 V} 870 375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 400 0 0 {name=MNO L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {input diode, large and long for matching to MNO, holds in near 0.9 V} 870 375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 400 0 0 {name=MNO L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l70 lab=nc}
 C {lab_pin.sym} 1220 430 0 1 {name=l71 lab=gnd}
 C {lab_pin.sym} 1180 400 0 0 {name=l72 lab=in}
@@ -115,12 +115,12 @@ C {lab_pin.sym} 1620 430 0 1 {name=l75 lab=nc}
 C {lab_pin.sym} 1580 400 0 0 {name=l76 lab=vcn}
 C {lab_pin.sym} 1620 400 0 1 {name=l77 lab=gnd}
 T {cascode keeps the pg conductance low for rejection} 1670 375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 400 0 0 {name=MPO L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 400 0 0 {name=MPO L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 1 {name=l78 lab=vin}
 C {lab_pin.sym} 2020 430 0 1 {name=l79 lab=pg}
 C {lab_pin.sym} 1980 400 0 0 {name=l80 lab=pgate}
 C {lab_pin.sym} 2020 400 0 1 {name=l81 lab=vin}
-T {pull-up, quiescent equal to the pull-down} 2070 375 0 0 0.2 0.2 {}
+T {pull-up, quiescent equal to the pull-down. W/L 5 lifts pg on the start-up ramp, and L = 2 leaves enough gds on pg that the adaptive bias cannot turn g1 negative} 2070 375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RPG1 W=0.35 L=270 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 570 0 1 {name=l82 lab=pab}
 C {lab_pin.sym} 0 630 0 1 {name=l83 lab=rpm}
