@@ -78,7 +78,41 @@ Output offset under mismatch
    amplifier runs at only about 12 uS. The pair, the folding sources and the
    output mirror now have four times the area at the same W/L, which brought
    the highest sample to 1.853 V and the sigma to 16 mV. The hot corners still
-   miss (see ``signoff/pending``).
+   missed (1.870 V at ss_hot), until the buffer's share was cut (see the
+   buffer's input mirror below).
+
+Adaptive mirrors in triode
+   The amplifier bench showed gm at 30 mA near half its design value (48 uS at
+   tt, 36 uS at ff_hot and 2.3 V). The limiter gates sat on ``nb``, so ``tax``
+   and ``fax`` rested near 0.09 V and the adaptive mirrors ran in triode. The
+   limiter now takes its gate from ``nl``, a cascoded 1.6 V diode (MNLD), the
+   tail copies the capped folding current (MPTA into MNTD, 0.75 of each folding
+   source) and the fold mirrors have equal L and a lower saturation voltage.
+   gm at 30 mA is now 54 to 83 uS.
+
+Adaptive current raised the offset with the load
+   A first version of the new limiter gave 79 to 146 uS at 30 mA but made the
+   loop gain negative at 10 Hz at 50 mA. The systematic output current grew
+   with ``iadapt``, which closes a positive loop through ``pg``, the replica
+   and the adaptive bias. Wider output mirror devices (MN3, MN4, W = 48 um)
+   and 0.42 V across RCAS for the folding sources brought the slope back.
+
+gm at 30 mA against phase margin
+   The weak-inversion pair's gm is 1.5 to 1.7 times larger cold than hot, so
+   every version that reached 66 uS at the hot corners left only 22 to 44 deg
+   of phase margin at ss_cold and ff_cold, 50 mA and 5.0 V. Source
+   degeneration (RS1, RS2, about 5 kohm) narrowed the spread to about 1.4, but
+   the hot corners stay at 54 to 61 uS. Supply rejection at 10 kHz is still
+   met (42.1 dB at ss_cold), so the row stays in ``signoff/pending``.
+
+Ready threshold moved with temperature
+   The threshold came from the 14 to 4 width ratio of MNR1 and MNR2 in weak
+   inversion, so it ran from 0.926 vref at ss_hot to 0.963 vref at ff_cold.
+   The pair is now equal (8/2) and RRDY (about 180 kohm) in the source of MNR2
+   sets the trip. A fast ``fb`` ramp then set the latch early at cold and
+   2.3 V, because RRDY starved MNR2 while ``cmp`` rose. CRDY (200 fF) on
+   ``cmp`` cures that. The threshold is 0.941 to 0.962 vref at every corner
+   and both supplies.
 
 Buffer and transient paths
 --------------------------
@@ -125,6 +159,27 @@ Detectors slow at the hot corners
    times larger (12 uA threshold on the undershoot side, 16 uA on the
    overshoot side). The worst load step is now 179 mV (ff_hot, 2.3 V) and the
    idle current rose by 16 uA.
+
+Offset from the buffer's input mirror
+   With fixed-seed mismatch, the buffer set most of the output offset
+   (15.6 mV of 16.3 mV sigma at tt), because a current error at ``in`` is an
+   input offset of the 10 uS amplifier. The input diode MNI ran in weak
+   inversion on 4 um2. MNI and MNO now have four times the area at a quarter
+   of the W/L, which leaves a buffer share of 9.4 mV. MNO then lost its Vds,
+   so the cascode bias diodes MNCB and MNCP moved to L = 8 um and K rose from
+   1.64 to 1.87. Longer devices (L = 8 um) halved the offset again but the
+   pull-up could no longer lift ``pg`` on the start-up ramp (316 mV overshoot
+   at ff_hot), and a wider pull-up (32/4) cost phase margin (48 deg) and
+   supply rejection (39.4 dB), so neither was kept.
+
+Pull-up with the input collapsed
+   The sustained pull-up on ``pg`` is only MPO's quiescent current (2.5 to
+   7.4 uA), far from the 40 uA budget. A pull-up switched on by a starved
+   input lifted ``pg`` but, biased from ``nbb`` which is still dead while the
+   bias cell settles, it had to be gated from the starved node itself and
+   then dipped the output to 1.43 V. It was not kept. The start-up rows are
+   met at every corner (61.6 mV of overshoot at worst, ff_hot), so the budget
+   row stays in ``signoff/pending``.
 
 Pass device and load
 --------------------
