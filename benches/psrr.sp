@@ -17,8 +17,10 @@ xdut vin vout vout vref 0 ldo
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=10 m=10
 iload vout 0 30m
 
-* start the operating point from the regulating state, ready latch set
+* start the operating point from the regulating state, ready latch set and the
+* transient paths idle; without the last four the solver can settle with the sink on
 .nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(xdut.xea.nready)=0 v(xdut.ready)={vdd}
++ v(xdut.xbuf.a0)={vdd} v(xdut.xbuf.sd)=0 v(xdut.xbuf.y0)=0 v(xdut.xbuf.fd)={vdd}
 
 .control
 set num_threads=1
@@ -27,6 +29,11 @@ let vout_op = v(vout)
 echo "psrr: operating point vout $&vout_op V"
 if abs(vout_op - 1.8) gt 0.2
   echo "psrr: the operating point does not regulate"
+  quit 1
+end
+let ready_op = v(xdut.ready) - 0.5 * v(vin)
+if ready_op lt 0
+  echo "psrr: the ready latch is clear at the operating point"
   quit 1
 end
 
