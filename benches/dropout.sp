@@ -23,6 +23,11 @@ save v(vout) v(vin)
 
 * keep only the falling input, so the record is a sweep of vin
 tran 10n 128u 60u 100n
+let vout_start = v(vout)[0]
+if abs(vout_start - 1.8) gt 0.1
+  echo "dropout: the output does not regulate before the ramp"
+  quit 1
+end
 let vinput = v(vin)
 setscale vinput
 set wr_singlescale

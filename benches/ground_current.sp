@@ -25,6 +25,10 @@ tran 10n 100u 0 50n
 * take the idle current at the end, after start-up has settled
 meas tran isupply avg i(vsupply) from=95u to=100u
 meas tran vout_end avg v(vout) from=95u to=100u
+if abs(vout_end - 1.8) gt 0.1
+  echo "ground_current: the output does not regulate at the end of the record"
+  quit 1
+end
 let iq = -1e6 * isupply - 100
 echo "iq_ua = $&iq"
 .endc

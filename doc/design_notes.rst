@@ -205,3 +205,14 @@ Line ramp kink read as a regulation error
    The first regulation ramp (0.1 V/us) dipped the light-load output by 22 mV
    at each corner of the ramp. The ramp is now 25 mV/us, which keeps the
    dynamic error near 1 mV.
+
+Loop operating point with the sink on
+   Under the sign-off's ngspice settings the operating point of ``loop`` at
+   ss_cold, 1 mA and 2.3 V failed gmin and source stepping, and the transient
+   fallback settled with the overshoot detector's sink on and the output at
+   0.417 V. The bench still printed a phase margin. ``loop`` and ``psrr`` now
+   give node sets that hold the four paths idle, and both stop with an error
+   when the operating point is off 1.8 V by more than 0.1 V or ``ready`` is
+   clear. ``ground_current`` and ``dropout`` check their output the same way.
+   That operating point still needs the transient fallback, which the
+   sign-off notes, but it now lands in the regulating state.
