@@ -25,19 +25,56 @@ g5v0d10v5 transistor, a res_high_po resistor or a cap_mim_m3_1 capacitor.
 
 ## Results
 
-@RESULTS@
+Every figure below was made by one run of `.ci/run` (`make check`, which runs
+`signoff run signoff/ldo.toml`) on commit 4dd88d1, in a fresh clone with an empty
+HOME, on 2026-12-22. The sign-off took 73 s on 8 cores and ended in SIGNOFF OPEN.
+Every figure comes from the schematic: the xschem netlists of the five leaves
+(`build/CELL.spice`, with junction areas and wire loads) under `spice/ldo.spice`.
+No layout is drawn and no model is written yet. "Worst" is the worst value over the
+corners (tt; ss and ff, each at -40 and 125 C) and every supply and load that the
+row names; "Where" names the corner and condition that gave it.
+
+| Row | Limit | Worst | Where | Typical (tt) |
+|---|---|---|---|---|
+| Output at 1 mA before the step (`regulates_typical`) | 1.746 to 1.854 V | 1.8043 V | tt, 3.3 V | 1.8043 V |
+| Output at 1 mA before the step (`regulates`) | 1.746 to 1.854 V | 1.8117 V | ss_hot, 5.0 V | 1.8036 V at 2.3 V |
+| Lowest output, 2.3 to 5.0 V, 0.1 to 50 mA | at least 1.746 V | 1.7955 V | ss_cold | 1.7982 V |
+| Highest output, 2.3 to 5.0 V, 0.1 to 50 mA | at most 1.854 V | 1.8228 V | ss_hot | 1.8115 V |
+| Lowest output, 20 mismatch samples | at least 1.746 V | 1.7634 V | ss_cold, sample 11 | 1.7696 V |
+| Highest output, 20 mismatch samples | at most 1.854 V | 1.8476 V | ss_hot, sample 1 | 1.8356 V |
+| Undershoot, 1 to 30 mA in 300 ns | at most 200 mV | 179.1 mV | ss_hot, 2.3 V | 133.1 mV at 3.3 V |
+| Overshoot, 30 to 1 mA in 300 ns | at most 200 mV | 170.9 mV | ff_hot, 5.0 V | 130.9 mV at 3.3 V |
+| Undershoot, stretch goal | at most 100 mV | 179.1 mV, missed | ss_hot, 2.3 V | |
+| Dropout at 50 mA | at most 400 mV | 244.3 mV | ss_cold | 176.4 mV |
+| Supply rejection at 10 kHz, 30 mA | at least 40 dB | 42.1 dB | ss_cold, 3.0 V | 46.4 dB |
+| Supply rejection at 1 MHz, stretch goal | at least 20 dB | 3.5 dB, missed | ss_hot, 3.0 V | |
+| Phase margin, 0.1 to 50 mA | at least 45 deg | 67.4 deg | ff_cold, 50 mA, 5.0 V | 69.7 deg |
+| Start-up from a 10 us ramp | at most 50 us | 15.5 us | ss_cold, 0.1 mA | 10.5 us |
+| Bias settling | at most 40 us | 11.8 us | ss_hot, 50 mA | 8.9 us |
+| Ground current, 3.3 V, 0.1 mA | at most 120 uA | 54.1 uA | tt | 54.1 uA |
+| Model against transistors | at most 15 % | not measured | model not built | |
+
+The loop's unity-gain frequency runs from 0.16 to 0.43 MHz at 0.1 mA and from
+0.89 to 2.7 MHz at 50 mA, with at least 15.8 dB of gain margin (same run,
+`build/signoff/ldo/spec/loop/*/post.log`). The project's own rows (start-up at
+the crossed supplies, start-up overshoot, leaf budgets) are in
+`signoff/ldo.toml`; the run prints each of them. Those that are not met are in
+`signoff/pending` with their worst figure, and so are the parts not built yet:
+the drawn core, the model, the datasheet, the corner crossings and the planted
+faults. The two stretch goals are printed and gate nothing.
 
 ## Getting started
 
     make typical
-    .ci/run
+    make check
 
 The first command netlists the leaf cells and runs the load step at the typical
 corner, printing the output voltage, the undershoot and the overshoot at 3.3, 2.3
-and 5.0 V. The second installs what is missing (make, Tcl, ngspice, xschem from
-Debian's packages), runs the tcltest tests, the whole sign-off
+and 5.0 V. The second runs the tcltest tests, then the whole sign-off
 `signoff run signoff/ldo.toml` with its wall time, and prints `signoff/pending`.
-It fails when the sign-off ends in SIGNOFF FAIL or SIGNOFF ERROR.
+It fails when a test fails or the sign-off ends in SIGNOFF FAIL or SIGNOFF ERROR.
+CI runs `.ci/run`, which installs what is missing (make, Tcl, ngspice and xschem
+from Debian's packages) and then runs `make check`.
 
 The project needs these tools on the path: `signoff` (the sign-off command, read
 `signoff help`), ngspice, xschem, tclsh and make, and the sky130A kit under
