@@ -8,8 +8,8 @@ reading of the plan later added three cases (S1 to S3). The table keeps each
 finding with its failing case, its severity, the fix and the run that covers it.
 
 Present results are from the schematic with junction areas and wire loads, run by
-``make check`` (``signoff run signoff/ldo.toml``) on the commit that carries this
-file. Where a row is listed in ``signoff/pending`` the result says so.
+``.ci/run`` (``make check``, which runs ``signoff run signoff/ldo.toml``) on commit
+4dd88d1 in a fresh clone on 2026-12-22. Where a row is listed in ``signoff/pending`` the result says so.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ file. Where a row is listed in ``signoff/pending`` the result says so.
      - serious
      - Light-load unity-gain frequency held to 0.25 MHz at ff_hot, 5.0 V; no mirror ratio.
      - ``loop`` at 0.1 mA, ff_hot and ff_cold, 5.0 V; ``ea`` row ``ea_gm_light``
-     - Phase margin 81 deg or more at 0.1 mA at every corner; amplifier gm 8.7 uS at ff_hot, 5.0 V, met
+     - Met. Phase margin 76.7 deg or more at 0.1 mA (ff_cold, 5.0 V), 79.9 deg at ff_hot, 5.0 V; amplifier gm 8.7 uS at ff_hot
    * - R6
      - A 1/1000 replica gave only 0.45 MHz at 30 mA and 30.5 dB at 10 kHz.
      - serious
@@ -92,13 +92,13 @@ file. Where a row is listed in ``signoff/pending`` the result says so.
      - serious
      - 0.25 MHz at ff_hot, other poles at 10 times the unity-gain frequency, adaptive span of about 6.
      - ``loop`` at 0.1 mA, ff_hot, 5.0 V
-     - Met, 81 deg or more
+     - Met, 79.9 deg at ff_hot, 5.0 V, 0.1 mA, with a unity-gain frequency of 0.26 MHz
    * - R13
      - A class-AB input steering a PMOS and an NMOS mirror needs two gate-source voltages in series at 2.3 V.
      - serious
      - Pull-up gate coupled through CC and biased through res_high_po; one NMOS diode at ``in``.
      - ``buffer`` bench; ``load_step`` at ss_cold, 2.3 V
-     - Met, undershoot 116.9 mV and overshoot 101 mV at ss_cold. The buffer bench at the crossings is not run yet, pending
+     - Met, undershoot 116.9 mV (2.3 V) and overshoot 101.0 mV (5.0 V) at ss_cold. The buffer bench at the crossings is not run yet, pending
    * - R14
      - An uncascoded NMOS output at the 30 mA current gives g1 near 1 uS and 37.4 dB.
      - moderate
@@ -122,4 +122,4 @@ file. Where a row is listed in ``signoff/pending`` the result says so.
      - moderate
      - Rows at ss_cold and ss_hot at 5.0 V and at ff_cold and ff_hot at 2.3 V for start-up time, bias settling and overshoot.
      - ``startup`` rows ``startup_slow_5v0``, ``bias_startup_slow_5v0``, ``startup_overshoot_slow_5v0``, ``startup_fast_2v3``, ``bias_startup_fast_2v3``, ``startup_overshoot_fast_2v3``
-     - Met. Slowest 25.3 us (ss_cold, 5.0 V, 0.1 mA), overshoot 36.1 mV at worst
+     - Met. Slowest start-up 25.3 us (ss_cold, 5.0 V, 0.1 mA), slowest bias 10.5 us (ff_hot, 2.3 V), overshoot 34.9 mV at worst (ff_hot, 2.3 V)
