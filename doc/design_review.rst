@@ -44,7 +44,7 @@ Present results are from the schematic with junction areas and wire loads, run b
      - moderate
      - Time constant at least 1.5 us.
      - ``paths`` rows ``undershoot_highpass``, ``overshoot_highpass``, ``detector_ramp_ratio``
-     - Time constants met at ss_hot and ss_cold (1.5 us and more); ratio 0.66 against 0.9 is pending, because the coupling capacitor also divides with the detector's own capacitance. At ff_cold and ff_hot the undershoot time constant is 1.21 to 1.35 us (printed, not budgeted there)
+     - Time constants met at ss_hot and ss_cold (1.5 us and more); ratio 0.66 against 0.9 is pending, because the coupling capacitor also divides with the detector's own capacitance. At ff_cold and ff_hot the undershoot time constant is 1.21 to 1.35 us (``signoff sim signoff/ldo.toml paths`` at those corners, outside CI, where the plan sets no budget)
    * - R5
      - Weak-inversion gm falls as 1/T while the amplifier's gm rose, so the light-load phase margin fell to 27 to 44 deg at the fast corners.
      - serious
