@@ -64,7 +64,7 @@ Comparator idle currents grew at 5.0 V
    comparator's idle currents and moved its trip level with the supply. Its
    devices are now at L = 2 um with cascodes (MPRC), as are the references.
 
-Light-load unity-gain frequency too low at 30 mA
+Unity-gain frequency too low at 30 mA
    At ss_cold the supply rejection at 10 kHz was 38.6 dB (``psrr``), because
    the unity-gain frequency at 30 mA stayed near 0.8 MHz. The adaptive tail
    (MNTA) and folding current (MNFA) now take twice the replica current, with
@@ -209,8 +209,11 @@ Line ramp kink read as a regulation error
 Loop operating point with the sink on
    Under the sign-off's ngspice settings the operating point of ``loop`` at
    ss_cold, 1 mA and 2.3 V failed gmin and source stepping, and the transient
-   fallback settled with the overshoot detector's sink on and the output at
-   0.417 V. The bench still printed a phase margin. ``loop`` and ``psrr`` now
+   fallback stopped before the 1.5 us high-pass had settled. The overshoot
+   detector's coupling node was still 50 mV above its bias, so the sink was on
+   and the output sat at 0.417 V, a state with current in the 1 Mohm resistor
+   that is no DC solution of the circuit. The bench still printed a phase
+   margin. ``loop`` and ``psrr`` now
    give node sets that hold the four paths idle, and both stop with an error
    when the operating point is off 1.8 V by more than 0.1 V or ``ready`` is
    clear. ``ground_current`` and ``dropout`` check their output the same way.
