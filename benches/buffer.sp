@@ -11,14 +11,14 @@ vout30 out30 0 1.8
 bservo 0 pg30 i = 1e-3 * (i(vout30) - 30m)
 
 * step the input from 2 to 2.2 uA, pg at vin - 1.2 V
-xgain vin 0 in_g pg_g out sense vin ib_g ia_g ldo_buffer
+xgain vin 0 in_g pg_g out sense vin vin ib_g ia_g ldo_buffer
 ibias_g ib_g 0 2u
 iin_g 0 in_g pwl 0 2u 5u 2u 5.001u 2.2u
 vpg_g pg_g 0 {vdd - 1.2}
 
 * drive 10 uA into the input, then out of it, pg at mid-range
 * The sink is a bench NMOS mirror, so in collapses to ground as at the amplifier output.
-xlarge vin 0 in_l pg_l out sense vin ib_l ia_l ldo_buffer
+xlarge vin 0 in_l pg_l out sense vin vin ib_l ia_l ldo_buffer
 ibias_l ib_l 0 2u
 iin_l 0 in_l pwl 0 0 5u 0 5.001u 10u 10u 10u 10.001u 0
 isink_l 0 sink_l pwl 0 0 15u 0 15.001u 10u
@@ -27,7 +27,7 @@ xsink in_l sink_l 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 
 vpg_l pg_l 0 {vdd / 2}
 
 * step pg 10 mV up and down from the 30 mA gate voltage
-xcond vin 0 in_c pg_c out sense vin ib_c ia_c ldo_buffer
+xcond vin 0 in_c pg_c out sense vin vin ib_c ia_c ldo_buffer
 ibias_c ib_c 0 2u
 iin_c 0 in_c 0
 epg_c pg_cs 0 pg30 0 1

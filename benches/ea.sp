@@ -26,7 +26,7 @@ xbias_out ibias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=50 nf=1 ad=14.5 as=
 ireplica 0 iadapt 0.5u
 xadapt_diode iadapt iadapt 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0
 
-xea vin 0 inp inn out ready ibias iadapt ldo_ea
+xea vin 0 inp inn out ready over_enable under_enable ibias iadapt ldo_ea
 
 .control
 set num_threads=1

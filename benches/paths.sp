@@ -9,7 +9,7 @@ vout1 out1 0 1.8
 bservo 0 pg1 i = 1e-3 * (i(vout1) - 1m)
 
 * hold pg and out, ready high
-xbuf vin 0 in pg out sense vin ibias iadapt ldo_buffer
+xbuf vin 0 in pg out sense vin vin ibias iadapt ldo_buffer
 ibias ibias 0 2u
 iin 0 in 0
 epg pg_hold 0 pg1 0 1

@@ -10,9 +10,10 @@ C {ipin.sym} -300 -360 0 0 {name=p3 lab=in}
 C {opin.sym} -300 -340 0 0 {name=p4 lab=pg}
 C {iopin.sym} -300 -320 0 0 {name=p5 lab=out}
 C {ipin.sym} -300 -300 0 0 {name=p6 lab=sense}
-C {ipin.sym} -300 -280 0 0 {name=p7 lab=ready}
-C {iopin.sym} -300 -260 0 0 {name=p8 lab=ibias}
-C {opin.sym} -300 -240 0 0 {name=p9 lab=iadapt}
+C {ipin.sym} -300 -280 0 0 {name=p7 lab=over_enable}
+C {ipin.sym} -300 -260 0 0 {name=p8 lab=under_enable}
+C {iopin.sym} -300 -240 0 0 {name=p9 lab=ibias}
+C {opin.sym} -300 -220 0 0 {name=p10 lab=iadapt}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MPBB L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l10 lab=vin}
 C {lab_pin.sym} 20 30 0 1 {name=l11 lab=ibias}
@@ -153,16 +154,16 @@ C {lab_pin.sym} 2020 600 0 1 {name=l99 lab=gnd}
 T {replica sink diode, up to 250 uA} 2070 575 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 800 0 0 {name=MPIV L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l100 lab=vin}
-C {lab_pin.sym} 20 830 0 1 {name=l101 lab=nready}
-C {lab_pin.sym} -20 800 0 0 {name=l102 lab=ready}
+C {lab_pin.sym} 20 830 0 1 {name=l101 lab=nover}
+C {lab_pin.sym} -20 800 0 0 {name=l102 lab=over_enable}
 C {lab_pin.sym} 20 800 0 1 {name=l103 lab=vin}
-T {local inverse of ready} 70 775 0 0 0.2 0.2 {}
+T {local inverse of over_enable} 70 775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 800 0 0 {name=MNIV L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 420 770 0 1 {name=l104 lab=nready}
+C {lab_pin.sym} 420 770 0 1 {name=l104 lab=nover}
 C {lab_pin.sym} 420 830 0 1 {name=l105 lab=gnd}
-C {lab_pin.sym} 380 800 0 0 {name=l106 lab=ready}
+C {lab_pin.sym} 380 800 0 0 {name=l106 lab=over_enable}
 C {lab_pin.sym} 420 800 0 1 {name=l107 lab=gnd}
-T {local inverse of ready} 470 775 0 0 0.2 0.2 {}
+T {local inverse of over_enable} 470 775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 800 0 0 {name=CDVN model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 770 0 1 {name=l108 lab=vcn}
 C {lab_pin.sym} 800 830 0 1 {name=l109 lab=gnd}
@@ -214,15 +215,15 @@ T {second half of the 1 Mohm} 2070 975 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1200 0 0 {name=MNSU L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l136 lab=gu}
 C {lab_pin.sym} 20 1230 0 1 {name=l137 lab=nub}
-C {lab_pin.sym} -20 1200 0 0 {name=l138 lab=nready}
+C {lab_pin.sym} -20 1200 0 0 {name=l138 lab=nunder}
 C {lab_pin.sym} 20 1200 0 1 {name=l139 lab=gnd}
-T {equalises the coupling node until ready} 70 1175 0 0 0.2 0.2 {}
+T {equalises the coupling node until enabled} 70 1175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1200 0 0 {name=MPSU L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 1 {name=l140 lab=nub}
 C {lab_pin.sym} 420 1230 0 1 {name=l141 lab=gu}
-C {lab_pin.sym} 380 1200 0 0 {name=l142 lab=ready}
+C {lab_pin.sym} 380 1200 0 0 {name=l142 lab=under_enable}
 C {lab_pin.sym} 420 1200 0 1 {name=l143 lab=vin}
-T {equalises the coupling node until ready} 470 1175 0 0 0.2 0.2 {}
+T {equalises the coupling node until enabled} 470 1175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1200 0 0 {name=MNU1 L=2 W=64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 1 {name=l144 lab=yc}
 C {lab_pin.sym} 820 1230 0 1 {name=l145 lab=gnd}
@@ -250,9 +251,9 @@ T {12 uA threshold, the shortfall below it flows into MNYD; its size sets how fa
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1400 0 0 {name=MNH1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l160 lab=y0}
 C {lab_pin.sym} 20 1430 0 1 {name=l161 lab=gnd}
-C {lab_pin.sym} -20 1400 0 0 {name=l162 lab=nready}
+C {lab_pin.sym} -20 1400 0 0 {name=l162 lab=nunder}
 C {lab_pin.sym} 20 1400 0 1 {name=l163 lab=gnd}
-T {holds the undershoot paths off until ready} 70 1375 0 0 0.2 0.2 {}
+T {holds the undershoot paths off until enabled} 70 1375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1400 0 0 {name=MNYD L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 1370 0 1 {name=l164 lab=y0}
 C {lab_pin.sym} 420 1430 0 1 {name=l165 lab=gnd}
@@ -318,15 +319,15 @@ T {second half of the 1 Mohm} 2070 1575 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1800 0 0 {name=MNSO L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l204 lab=go}
 C {lab_pin.sym} 20 1830 0 1 {name=l205 lab=nob}
-C {lab_pin.sym} -20 1800 0 0 {name=l206 lab=nready}
+C {lab_pin.sym} -20 1800 0 0 {name=l206 lab=nover}
 C {lab_pin.sym} 20 1800 0 1 {name=l207 lab=gnd}
-T {equalises the coupling node until ready} 70 1775 0 0 0.2 0.2 {}
+T {equalises the coupling node until enabled} 70 1775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1800 0 0 {name=MPSO L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 1770 0 1 {name=l208 lab=nob}
 C {lab_pin.sym} 420 1830 0 1 {name=l209 lab=go}
-C {lab_pin.sym} 380 1800 0 0 {name=l210 lab=ready}
+C {lab_pin.sym} 380 1800 0 0 {name=l210 lab=over_enable}
 C {lab_pin.sym} 420 1800 0 1 {name=l211 lab=vin}
-T {equalises the coupling node until ready} 470 1775 0 0 0.2 0.2 {}
+T {equalises the coupling node until enabled} 470 1775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1800 0 0 {name=MNO1L L=2 W=96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 1 {name=l212 lab=ol}
 C {lab_pin.sym} 820 1830 0 1 {name=l213 lab=gnd}
@@ -354,9 +355,9 @@ T {16 uA threshold, the excess above it flows from MPAD} 2070 1775 0 0 0.2 0.2 {
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2000 0 0 {name=MPH3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=l228 lab=vin}
 C {lab_pin.sym} 20 2030 0 1 {name=l229 lab=a0}
-C {lab_pin.sym} -20 2000 0 0 {name=l230 lab=ready}
+C {lab_pin.sym} -20 2000 0 0 {name=l230 lab=over_enable}
 C {lab_pin.sym} 20 2000 0 1 {name=l231 lab=vin}
-T {holds the overshoot paths off until ready} 70 1975 0 0 0.2 0.2 {}
+T {holds the overshoot paths off until enabled} 70 1975 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2000 0 0 {name=MPAD L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 1970 0 1 {name=l232 lab=vin}
 C {lab_pin.sym} 420 2030 0 1 {name=l233 lab=a0}
@@ -395,3 +396,15 @@ C {capa.sym} 400 2200 0 0 {name=CW2 value=10f lvs_ignore=short m=1 device="wire 
 C {lab_pin.sym} 400 2170 0 1 {name=l254 lab=in}
 C {lab_pin.sym} 400 2230 0 1 {name=l255 lab=gnd}
 T {input route} 470 2175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2200 0 0 {name=MPIU L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=lMPIUd lab=nunder}
+C {lab_pin.sym} 20 2230 0 1 {name=lMPIUs lab=vin}
+C {lab_pin.sym} -20 2200 0 0 {name=lMPIUg lab=under_enable}
+C {lab_pin.sym} 20 2200 0 1 {name=lMPIUb lab=vin}
+T {local inverse of under_enable} 70 2175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2200 0 0 {name=MNIU L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 2170 0 1 {name=lMNIUd lab=nunder}
+C {lab_pin.sym} 420 2230 0 1 {name=lMNIUs lab=gnd}
+C {lab_pin.sym} 380 2200 0 0 {name=lMNIUg lab=under_enable}
+C {lab_pin.sym} 420 2200 0 1 {name=lMNIUb lab=gnd}
+T {local inverse of under_enable} 470 2175 0 0 0.2 0.2 {}

@@ -26,14 +26,17 @@ T {out} -75 74 0 0 0.2 0.2 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=sense dir=in}
 L 4 -100 100 -80 100 {}
 T {sense} -75 94 0 0 0.2 0.2 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=ready dir=in}
+B 5 -102.5 117.5 -97.5 122.5 {name=over_enable dir=in}
 L 4 -100 120 -80 120 {}
-T {ready} -75 114 0 0 0.2 0.2 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=ibias dir=inout}
+T {over_enable} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=under_enable dir=in}
 L 4 -100 140 -80 140 {}
-T {ibias} -75 134 0 0 0.2 0.2 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=iadapt dir=out}
+T {under_enable} -75 134 0 0 0.2 0.2 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=ibias dir=inout}
 L 4 -100 160 -80 160 {}
-T {iadapt} -75 154 0 0 0.2 0.2 {}
+T {ibias} -75 154 0 0 0.2 0.2 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=iadapt dir=out}
+L 4 -100 180 -80 180 {}
+T {iadapt} -75 174 0 0 0.2 0.2 {}
 T {@symname} -60 205 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.25 0.25 {}

@@ -10,8 +10,10 @@ C {ipin.sym} -300 -360 0 0 {name=p3 lab=inp}
 C {ipin.sym} -300 -340 0 0 {name=p4 lab=inn}
 C {opin.sym} -300 -320 0 0 {name=p5 lab=out}
 C {opin.sym} -300 -300 0 0 {name=p6 lab=ready}
-C {iopin.sym} -300 -280 0 0 {name=p7 lab=ibias}
-C {ipin.sym} -300 -260 0 0 {name=p8 lab=iadapt}
+C {opin.sym} -300 -280 0 0 {name=p7 lab=over_enable}
+C {opin.sym} -300 -260 0 0 {name=p8 lab=under_enable}
+C {iopin.sym} -300 -240 0 0 {name=p9 lab=ibias}
+C {ipin.sym} -300 -220 0 0 {name=p10 lab=iadapt}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MPB L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l9 lab=vin}
 C {lab_pin.sym} 20 30 0 1 {name=l10 lab=pb}
@@ -290,3 +292,27 @@ C {capa.sym} 1200 1200 0 0 {name=CW3 value=5f lvs_ignore=short m=1 device="wire 
 C {lab_pin.sym} 1200 1170 0 1 {name=l156 lab=f2}
 C {lab_pin.sym} 1200 1230 0 1 {name=l157 lab=gnd}
 T {folding node} 1270 1175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1800 0 0 {name=MPEO L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=lMPEOd lab=over_enable}
+C {lab_pin.sym} 20 1830 0 1 {name=lMPEOs lab=vin}
+C {lab_pin.sym} -20 1800 0 0 {name=lMPEOg lab=nready}
+C {lab_pin.sym} 20 1800 0 1 {name=lMPEOb lab=vin}
+T {enable of the overshoot paths} 70 1775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1800 0 0 {name=MNEO L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 1770 0 1 {name=lMNEOd lab=over_enable}
+C {lab_pin.sym} 420 1830 0 1 {name=lMNEOs lab=gnd}
+C {lab_pin.sym} 380 1800 0 0 {name=lMNEOg lab=nready}
+C {lab_pin.sym} 420 1800 0 1 {name=lMNEOb lab=gnd}
+T {enable of the overshoot paths} 470 1775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1800 0 0 {name=MPEU L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 1770 0 1 {name=lMPEUd lab=under_enable}
+C {lab_pin.sym} 820 1830 0 1 {name=lMPEUs lab=vin}
+C {lab_pin.sym} 780 1800 0 0 {name=lMPEUg lab=nready}
+C {lab_pin.sym} 820 1800 0 1 {name=lMPEUb lab=vin}
+T {enable of the undershoot paths} 870 1775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1800 0 0 {name=MNEU L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 1 {name=lMNEUd lab=under_enable}
+C {lab_pin.sym} 1220 1830 0 1 {name=lMNEUs lab=gnd}
+C {lab_pin.sym} 1180 1800 0 0 {name=lMNEUg lab=nready}
+C {lab_pin.sym} 1220 1800 0 1 {name=lMNEUb lab=gnd}
+T {enable of the undershoot paths} 1270 1775 0 0 0.2 0.2 {}

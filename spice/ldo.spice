@@ -4,8 +4,8 @@
 
 * blocks
 xbias vin gnd ib_ea ib_buf ldo_bias
-xea vin gnd vref fb iea ready ib_ea iadapt ldo_ea
-xbuf vin gnd iea pg vout vsense ready ib_buf iadapt ldo_buffer
+xea vin gnd vref fb iea ready over_enable under_enable ib_ea iadapt ldo_ea
+xbuf vin gnd iea pg vout vsense over_enable under_enable ib_buf iadapt ldo_buffer
 xpass vin pg vout ldo_pass
 xdiv vsense fb gnd ldo_divider
 
