@@ -16,7 +16,8 @@ epg pg_hold 0 pg1 0 1
 vpg pg pg_hold 0
 vout out 0 1.8
 
-* sense steps of 20 mV, 50 mV and 200 mV, each way, then 200 mV ramps over 600 ns
+* sense steps of 20 mV, 50 mV and 200 mV, each way, then 200 mV ramps over 600 ns,
+* then 300 mV ramps at 4.5 V/us, the slope of the output on the load step
 vsense sense 0 pwl 0 1.8
 + 5u 1.8 5.001u 1.78 5.201u 1.78 5.202u 1.8
 + 9u 1.8 9.001u 1.82 9.201u 1.82 9.202u 1.8
@@ -26,6 +27,8 @@ vsense sense 0 pwl 0 1.8
 + 25u 1.8 25.001u 2.0 25.201u 2.0 25.202u 1.8
 + 29u 1.8 29.6u 1.6 30.2u 1.8
 + 33u 1.8 33.6u 2.0 34.2u 1.8
++ 37u 1.8 37.06667u 1.5 37.4u 1.5 37.401u 1.8
++ 41u 1.8 41.06667u 2.1 41.4u 2.1 41.401u 1.8
 
 .control
 set num_threads=1
@@ -38,7 +41,7 @@ save @m.xbuf.xmnsk.msky130_fd_pr__nfet_g5v0d10v5[id]
 save @m.xbuf.xmnpd.msky130_fd_pr__nfet_g5v0d10v5[id]
 save @m.xbuf.xmppu.msky130_fd_pr__pfet_g5v0d10v5[id]
 echo "paths: sense steps and ramps"
-tran 0.1n 36u 0 0.5n
+tran 0.1n 44u 0 0.5n
 
 * resample on a 0.1 ns grid
 let ifeed = @m.xbuf.xmpf.msky130_fd_pr__pfet_g5v0d10v5[id]
@@ -138,7 +141,48 @@ let over_hp_ratio = (vcouple_over[333000] - vcouple_over[330000]) / (vsense[3330
 let feed_gm_s = vecmax(ifeed[290100,299100] - ifeed[290000,299000]) / (10n * 200m / 600n)
 let sink_gm_s = vecmax(isink[330100,339100] - isink[330000,339000]) / (10n * 200m / 600n)
 
+* find each path's bound over the fast ramp and its hold
+let ramp_index = vector(4001)
+let feed_ramp = ifeed[370000,374000]
+let pd_ramp = ipd[370000,374000]
+let sink_ramp = isink[410000,414000]
+let pu_ramp = ipu[410000,414000]
+let ifeed_bound_ma = 1e3 * vecmax(feed_ramp)
+let ipd_bound_ua = 1e6 * vecmax(pd_ramp)
+let isink_bound_ma = 1e3 * vecmax(sink_ramp)
+let ipu_bound_ua = 1e6 * vecmax(pu_ramp)
+
+* convert the first sample at a tenth and at half of each bound into sense movement, 0.45 mV a sample
+let above = feed_ramp ge 0.1 * vecmax(feed_ramp)
+let feed_tenth_mv = 0.45 * vecmin(ramp_index * above + 4001 * (1 - above))
+let above = feed_ramp ge 0.5 * vecmax(feed_ramp)
+let feed_half_mv = 0.45 * vecmin(ramp_index * above + 4001 * (1 - above))
+let above = pd_ramp ge 0.1 * vecmax(pd_ramp)
+let pd_tenth_mv = 0.45 * vecmin(ramp_index * above + 4001 * (1 - above))
+let above = pd_ramp ge 0.5 * vecmax(pd_ramp)
+let pd_half_mv = 0.45 * vecmin(ramp_index * above + 4001 * (1 - above))
+let above = sink_ramp ge 0.1 * vecmax(sink_ramp)
+let sink_tenth_mv = 0.45 * vecmin(ramp_index * above + 4001 * (1 - above))
+let above = sink_ramp ge 0.5 * vecmax(sink_ramp)
+let sink_half_mv = 0.45 * vecmin(ramp_index * above + 4001 * (1 - above))
+let above = pu_ramp ge 0.1 * vecmax(pu_ramp)
+let pu_tenth_mv = 0.45 * vecmin(ramp_index * above + 4001 * (1 - above))
+let above = pu_ramp ge 0.5 * vecmax(pu_ramp)
+let pu_half_mv = 0.45 * vecmin(ramp_index * above + 4001 * (1 - above))
+
 * print figures
+echo "ifeed_bound_ma = $&ifeed_bound_ma"
+echo "ipd_bound_ua = $&ipd_bound_ua"
+echo "isink_bound_ma = $&isink_bound_ma"
+echo "ipu_bound_ua = $&ipu_bound_ua"
+echo "feed_tenth_mv = $&feed_tenth_mv"
+echo "feed_half_mv = $&feed_half_mv"
+echo "pd_tenth_mv = $&pd_tenth_mv"
+echo "pd_half_mv = $&pd_half_mv"
+echo "sink_tenth_mv = $&sink_tenth_mv"
+echo "sink_half_mv = $&sink_half_mv"
+echo "pu_tenth_mv = $&pu_tenth_mv"
+echo "pu_half_mv = $&pu_half_mv"
 echo "ifeed_idle_ua = $&ifeed_idle_ua"
 echo "isink_idle_ua = $&isink_idle_ua"
 echo "ipd_idle_ua = $&ipd_idle_ua"

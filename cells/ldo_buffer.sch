@@ -397,8 +397,8 @@ C {lab_pin.sym} 400 2170 0 1 {name=l254 lab=in}
 C {lab_pin.sym} 400 2230 0 1 {name=l255 lab=gnd}
 T {input route} 470 2175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2200 0 0 {name=MPIU L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 2170 0 1 {name=lMPIUd lab=nunder}
-C {lab_pin.sym} 20 2230 0 1 {name=lMPIUs lab=vin}
+C {lab_pin.sym} 20 2170 0 1 {name=lMPIUs lab=vin}
+C {lab_pin.sym} 20 2230 0 1 {name=lMPIUd lab=nunder}
 C {lab_pin.sym} -20 2200 0 0 {name=lMPIUg lab=under_enable}
 C {lab_pin.sym} 20 2200 0 1 {name=lMPIUb lab=vin}
 T {local inverse of under_enable} 70 2175 0 0 0.2 0.2 {}
