@@ -38,16 +38,16 @@ option noinit
 save i(vout1) v(in) v(sense) v(xbuf.gu) v(xbuf.go)
 save @m.xbuf.xmpf.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xbuf.xmnsk.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xbuf.xmnpd.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xbuf.xmppu.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xbuf.xmnpdc.msky130_fd_pr__nfet_g5v0d10v5[id]
+save @m.xbuf.xmppuc.msky130_fd_pr__pfet_g5v0d10v5[id]
 echo "paths: sense steps and ramps"
 tran 0.1n 44u 0 0.5n
 
 * resample on a 0.1 ns grid
 let ifeed = @m.xbuf.xmpf.msky130_fd_pr__pfet_g5v0d10v5[id]
 let isink = @m.xbuf.xmnsk.msky130_fd_pr__nfet_g5v0d10v5[id]
-let ipd = @m.xbuf.xmnpd.msky130_fd_pr__nfet_g5v0d10v5[id]
-let ipu = @m.xbuf.xmppu.msky130_fd_pr__pfet_g5v0d10v5[id]
+let ipd = @m.xbuf.xmnpdc.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ipu = @m.xbuf.xmppuc.msky130_fd_pr__pfet_g5v0d10v5[id]
 let ipass = i(vout1)
 let vinput = v(in)
 let vsense = v(sense)

@@ -230,60 +230,24 @@ C {lab_pin.sym} 820 1230 0 1 {name=l145 lab=gnd}
 C {lab_pin.sym} 780 1200 0 0 {name=l146 lab=gu}
 C {lab_pin.sym} 820 1200 0 1 {name=l147 lab=gnd}
 T {16 uA idle, 4 to 3 over the threshold so the trip stays near 15 mV when hot} 870 1175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1200 0 0 {name=MNU1C L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 1 {name=l148 lab=y0}
-C {lab_pin.sym} 1220 1230 0 1 {name=l149 lab=yc}
-C {lab_pin.sym} 1180 1200 0 0 {name=l150 lab=vcn}
-C {lab_pin.sym} 1220 1200 0 1 {name=l151 lab=gnd}
-T {cascode, keeps drain-induced lowering out of the trip level} 1270 1175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1200 0 0 {name=MPU1C L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 1 {name=l152 lab=yt}
-C {lab_pin.sym} 1620 1230 0 1 {name=l153 lab=y0}
-C {lab_pin.sym} 1580 1200 0 0 {name=l154 lab=vcp}
-C {lab_pin.sym} 1620 1200 0 1 {name=l155 lab=vin}
-T {cascode holds the threshold at 5 V} 1670 1175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 1200 0 0 {name=MPU1 L=2 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 1 {name=l156 lab=vin}
 C {lab_pin.sym} 2020 1230 0 1 {name=l157 lab=yt}
 C {lab_pin.sym} 1980 1200 0 0 {name=l158 lab=ibias}
 C {lab_pin.sym} 2020 1200 0 1 {name=l159 lab=vin}
-T {12 uA threshold, the shortfall below it flows into MNYD; its size sets how fast y0 rises} 2070 1175 0 0 0.2 0.2 {}
+T {12 uA threshold, the shortfall below it flows into MNYD} 2070 1175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1400 0 0 {name=MNH1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l160 lab=y0}
 C {lab_pin.sym} 20 1430 0 1 {name=l161 lab=gnd}
 C {lab_pin.sym} -20 1400 0 0 {name=l162 lab=nunder}
 C {lab_pin.sym} 20 1400 0 1 {name=l163 lab=gnd}
 T {holds the undershoot paths off until enabled} 70 1375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1400 0 0 {name=MNYD L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 420 1370 0 1 {name=l164 lab=y0}
-C {lab_pin.sym} 420 1430 0 1 {name=l165 lab=gnd}
-C {lab_pin.sym} 380 1400 0 0 {name=l166 lab=y0}
-C {lab_pin.sym} 420 1400 0 1 {name=l167 lab=gnd}
-T {takes the shortfall, at most 12 uA} 470 1375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1400 0 0 {name=MNPD L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 820 1370 0 1 {name=l168 lab=pg}
-C {lab_pin.sym} 820 1430 0 1 {name=l169 lab=gnd}
-C {lab_pin.sym} 780 1400 0 0 {name=l170 lab=y0}
-C {lab_pin.sym} 820 1400 0 1 {name=l171 lab=gnd}
-T {pg pull-down, 8 times the shortfall, at most 96 uA} 870 1375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1400 0 0 {name=MNFY L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 1370 0 1 {name=l172 lab=fd}
-C {lab_pin.sym} 1220 1430 0 1 {name=l173 lab=gnd}
-C {lab_pin.sym} 1180 1400 0 0 {name=l174 lab=y0}
-C {lab_pin.sym} 1220 1400 0 1 {name=l175 lab=gnd}
-T {4 times the shortfall into the feed mirror} 1270 1375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1400 0 0 {name=MPFD L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1620 1370 0 1 {name=l176 lab=vin}
-C {lab_pin.sym} 1620 1430 0 1 {name=l177 lab=fd}
-C {lab_pin.sym} 1580 1400 0 0 {name=l178 lab=fd}
-C {lab_pin.sym} 1620 1400 0 1 {name=l179 lab=vin}
-T {feed mirror diode} 1670 1375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 1400 0 0 {name=MPF L=0.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 1370 0 1 {name=l180 lab=vin}
 C {lab_pin.sym} 2020 1430 0 1 {name=l181 lab=out}
 C {lab_pin.sym} 1980 1400 0 0 {name=l182 lab=fd}
 C {lab_pin.sym} 2020 1400 0 1 {name=l183 lab=vin}
-T {feed, 100 times the diode, at most about 4.8 mA} 2070 1375 0 0 0.2 0.2 {}
+T {feed, 25 times the diode, about 1.2 mA at 2.3 V and 2 mA at 5 V} 2070 1375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1600 0 0 {name=MPOB L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l184 lab=vin}
 C {lab_pin.sym} 20 1630 0 1 {name=l185 lab=nobc}
@@ -340,54 +304,18 @@ C {lab_pin.sym} 1220 1830 0 1 {name=l217 lab=ol}
 C {lab_pin.sym} 1180 1800 0 0 {name=l218 lab=go}
 C {lab_pin.sym} 1220 1800 0 1 {name=l219 lab=gnd}
 T {12 uA idle, 3 to 4 under the threshold so the trip stays near 15 mV when hot} 1270 1775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1800 0 0 {name=MNO1C L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1620 1770 0 1 {name=l220 lab=a0}
-C {lab_pin.sym} 1620 1830 0 1 {name=l221 lab=oc}
-C {lab_pin.sym} 1580 1800 0 0 {name=l222 lab=vcn}
-C {lab_pin.sym} 1620 1800 0 1 {name=l223 lab=gnd}
-T {cascode, keeps drain-induced lowering out of the trip level} 1670 1775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 1800 0 0 {name=MPO1 L=2 W=64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2020 1770 0 1 {name=l224 lab=vin}
-C {lab_pin.sym} 2020 1830 0 1 {name=l225 lab=a0}
-C {lab_pin.sym} 1980 1800 0 0 {name=l226 lab=ibias}
-C {lab_pin.sym} 2020 1800 0 1 {name=l227 lab=vin}
-T {16 uA threshold, the excess above it flows from MPAD} 2070 1775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2000 0 0 {name=MPH3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=l228 lab=vin}
 C {lab_pin.sym} 20 2030 0 1 {name=l229 lab=a0}
 C {lab_pin.sym} -20 2000 0 0 {name=l230 lab=over_enable}
 C {lab_pin.sym} 20 2000 0 1 {name=l231 lab=vin}
 T {holds the overshoot paths off until enabled} 70 1975 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2000 0 0 {name=MPAD L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 420 1970 0 1 {name=l232 lab=vin}
-C {lab_pin.sym} 420 2030 0 1 {name=l233 lab=a0}
-C {lab_pin.sym} 380 2000 0 0 {name=l234 lab=a0}
-C {lab_pin.sym} 420 2000 0 1 {name=l235 lab=vin}
-T {supplies the excess, at most 8 uA} 470 1975 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 2000 0 0 {name=MPPU L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 820 1970 0 1 {name=l236 lab=vin}
-C {lab_pin.sym} 820 2030 0 1 {name=l237 lab=pg}
-C {lab_pin.sym} 780 2000 0 0 {name=l238 lab=a0}
-C {lab_pin.sym} 820 2000 0 1 {name=l239 lab=vin}
-T {pg pull-up, 12 times the excess, at most 96 uA} 870 1975 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2000 0 0 {name=MPSY L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 1970 0 1 {name=l240 lab=vin}
-C {lab_pin.sym} 1220 2030 0 1 {name=l241 lab=sd}
-C {lab_pin.sym} 1180 2000 0 0 {name=l242 lab=a0}
-C {lab_pin.sym} 1220 2000 0 1 {name=l243 lab=vin}
-T {4 times the excess into the sink mirror} 1270 1975 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 2000 0 0 {name=MNSD L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1620 1970 0 1 {name=l244 lab=sd}
-C {lab_pin.sym} 1620 2030 0 1 {name=l245 lab=gnd}
-C {lab_pin.sym} 1580 2000 0 0 {name=l246 lab=sd}
-C {lab_pin.sym} 1620 2000 0 1 {name=l247 lab=gnd}
-T {sink mirror diode} 1670 1975 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 2000 0 0 {name=MNSK L=0.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 1970 0 1 {name=l248 lab=out}
 C {lab_pin.sym} 2020 2030 0 1 {name=l249 lab=gnd}
 C {lab_pin.sym} 1980 2000 0 0 {name=l250 lab=sd}
 C {lab_pin.sym} 2020 2000 0 1 {name=l251 lab=gnd}
-T {sink, 100 times the diode, at most about 3.2 mA} 2070 1975 0 0 0.2 0.2 {}
+T {sink, 25 times the diode, about 1.8 mA} 2070 1975 0 0 0.2 0.2 {}
 C {capa.sym} 0 2200 0 0 {name=CW1 value=20f lvs_ignore=short m=1 device="wire load"}
 C {lab_pin.sym} 0 2170 0 1 {name=l252 lab=pg}
 C {lab_pin.sym} 0 2230 0 1 {name=l253 lab=gnd}
@@ -408,3 +336,207 @@ C {lab_pin.sym} 420 2230 0 1 {name=lMNIUs lab=gnd}
 C {lab_pin.sym} 380 2200 0 0 {name=lMNIUg lab=under_enable}
 C {lab_pin.sym} 420 2200 0 1 {name=lMNIUb lab=gnd}
 T {local inverse of under_enable} 470 2175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2400 0 0 {name=MNU1C L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=lMNU1Ct lab=y0}
+C {lab_pin.sym} 20 2430 0 1 {name=lMNU1Cb lab=yc}
+C {lab_pin.sym} -20 2400 0 0 {name=lMNU1Cg lab=vcn}
+C {lab_pin.sym} 20 2400 0 1 {name=lMNU1Cw lab=gnd}
+T {cascode, small drain on y0} 70 2375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2400 0 0 {name=MPU1C L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 1 {name=lMPU1Ct lab=yt}
+C {lab_pin.sym} 420 2430 0 1 {name=lMPU1Cb lab=y0}
+C {lab_pin.sym} 380 2400 0 0 {name=lMPU1Cg lab=vcp}
+C {lab_pin.sym} 420 2400 0 1 {name=lMPU1Cw lab=vin}
+T {cascode holds the threshold at 5 V, small drain on y0} 470 2375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 2400 0 0 {name=MPYR L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 2370 0 1 {name=lMPYRt lab=vin}
+C {lab_pin.sym} 820 2430 0 1 {name=lMPYRb lab=ycl}
+C {lab_pin.sym} 780 2400 0 0 {name=lMPYRg lab=ibias}
+C {lab_pin.sym} 820 2400 0 1 {name=lMPYRw lab=vin}
+T {0.5 uA into the clamp reference} 870 2375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2400 0 0 {name=MNCR L=2 W=80 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 1 {name=lMNCRt lab=ycl}
+C {lab_pin.sym} 1220 2430 0 1 {name=lMNCRb lab=ycr}
+C {lab_pin.sym} 1180 2400 0 0 {name=lMNCRg lab=ycl}
+C {lab_pin.sym} 1220 2400 0 1 {name=lMNCRw lab=gnd}
+T {clamp reference, 80 times the density ratio of MNCL, so MNYD idles near 5 nA} 1270 2375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 2400 0 0 {name=MNYR L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 2370 0 1 {name=lMNYRt lab=ycr}
+C {lab_pin.sym} 1620 2430 0 1 {name=lMNYRb lab=gnd}
+C {lab_pin.sym} 1580 2400 0 0 {name=lMNYRg lab=ycr}
+C {lab_pin.sym} 1620 2400 0 1 {name=lMNYRw lab=gnd}
+T {replica of MNYD} 1670 2375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2600 0 0 {name=MNCL L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 1 {name=lMNCLt lab=vin}
+C {lab_pin.sym} 20 2630 0 1 {name=lMNCLb lab=y0}
+C {lab_pin.sym} -20 2600 0 0 {name=lMNCLg lab=ycl}
+C {lab_pin.sym} 20 2600 0 1 {name=lMNCLw lab=gnd}
+T {clamp, holds y0 just below conduction instead of at ground; L = 2 against drain-induced lowering at 5 V} 70 2575 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2600 0 0 {name=MNH2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 2570 0 1 {name=lMNH2t lab=ycl}
+C {lab_pin.sym} 420 2630 0 1 {name=lMNH2b lab=gnd}
+C {lab_pin.sym} 380 2600 0 0 {name=lMNH2g lab=nunder}
+C {lab_pin.sym} 420 2600 0 1 {name=lMNH2w lab=gnd}
+T {releases the clamp while disabled} 470 2575 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 2600 0 0 {name=MNYD L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 2570 0 1 {name=lMNYDt lab=y0}
+C {lab_pin.sym} 820 2630 0 1 {name=lMNYDb lab=gnd}
+C {lab_pin.sym} 780 2600 0 0 {name=lMNYDg lab=y0}
+C {lab_pin.sym} 820 2600 0 1 {name=lMNYDw lab=gnd}
+T {y0 diode, short L for a small node} 870 2575 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2600 0 0 {name=MNFY L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 2570 0 1 {name=lMNFYt lab=fyc}
+C {lab_pin.sym} 1220 2630 0 1 {name=lMNFYb lab=gnd}
+C {lab_pin.sym} 1180 2600 0 0 {name=lMNFYg lab=y0}
+C {lab_pin.sym} 1220 2600 0 1 {name=lMNFYw lab=gnd}
+T {8 times the comparator excess into the feed gate} 1270 2575 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 2600 0 0 {name=MNFYC L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 2570 0 1 {name=lMNFYCt lab=fd}
+C {lab_pin.sym} 1620 2630 0 1 {name=lMNFYCb lab=fyc}
+C {lab_pin.sym} 1580 2600 0 0 {name=lMNFYCg lab=vcn}
+C {lab_pin.sym} 1620 2600 0 1 {name=lMNFYCw lab=gnd}
+T {cascode, keeps the feed idle from rising at 5 V} 1670 2575 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2800 0 0 {name=MPFD L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 1 {name=lMPFDt lab=vin}
+C {lab_pin.sym} 20 2830 0 1 {name=lMPFDb lab=fd}
+C {lab_pin.sym} -20 2800 0 0 {name=lMPFDg lab=fd}
+C {lab_pin.sym} 20 2800 0 1 {name=lMPFDw lab=vin}
+T {feed gate diode, 1 to 25 so fd moves with large current} 70 2775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2800 0 0 {name=MPPY L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 2770 0 1 {name=lMPPYt lab=vin}
+C {lab_pin.sym} 420 2830 0 1 {name=lMPPYb lab=pyc}
+C {lab_pin.sym} 380 2800 0 0 {name=lMPPYg lab=fd}
+C {lab_pin.sym} 420 2800 0 1 {name=lMPPYw lab=vin}
+T {half the feed gate current into the pull-down} 470 2775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 2800 0 0 {name=MPPYC L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 2770 0 1 {name=lMPPYCt lab=pyc}
+C {lab_pin.sym} 820 2830 0 1 {name=lMPPYCb lab=pdd}
+C {lab_pin.sym} 780 2800 0 0 {name=lMPPYCg lab=vcp}
+C {lab_pin.sym} 820 2800 0 1 {name=lMPPYCw lab=vin}
+T {cascode against drain-induced lowering at 5 V} 870 2775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2800 0 0 {name=MNPDD L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 2770 0 1 {name=lMNPDDt lab=pdd}
+C {lab_pin.sym} 1220 2830 0 1 {name=lMNPDDb lab=gnd}
+C {lab_pin.sym} 1180 2800 0 0 {name=lMNPDDg lab=pdd}
+C {lab_pin.sym} 1220 2800 0 1 {name=lMNPDDw lab=gnd}
+T {pull-down diode} 1270 2775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 2800 0 0 {name=MNPDS L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 2770 0 1 {name=lMNPDSt lab=pdd}
+C {lab_pin.sym} 1620 2830 0 1 {name=lMNPDSb lab=gnd}
+C {lab_pin.sym} 1580 2800 0 0 {name=lMNPDSg lab=nbb}
+C {lab_pin.sym} 1620 2800 0 1 {name=lMNPDSw lab=gnd}
+T {2 uA dead zone, keeps the pull-down off while the feed idles} 1670 2775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3000 0 0 {name=MNPD L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 1 {name=lMNPDt lab=pdc}
+C {lab_pin.sym} 20 3030 0 1 {name=lMNPDb lab=gnd}
+C {lab_pin.sym} -20 3000 0 0 {name=lMNPDg lab=pdd}
+C {lab_pin.sym} 20 3000 0 1 {name=lMNPDw lab=gnd}
+T {pg pull-down, 8 times the diode, bound near 100 to 180 uA} 70 2975 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 3000 0 0 {name=MNPDC L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 2970 0 1 {name=lMNPDCt lab=pg}
+C {lab_pin.sym} 420 3030 0 1 {name=lMNPDCb lab=pdc}
+C {lab_pin.sym} 380 3000 0 0 {name=lMNPDCg lab=vcn}
+C {lab_pin.sym} 420 3000 0 1 {name=lMNPDCw lab=gnd}
+T {cascode, no drain-induced leak into pg at 5 V} 470 2975 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 3000 0 0 {name=MPO1 L=2 W=64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 2970 0 1 {name=lMPO1t lab=vin}
+C {lab_pin.sym} 820 3030 0 1 {name=lMPO1b lab=ot}
+C {lab_pin.sym} 780 3000 0 0 {name=lMPO1g lab=ibias}
+C {lab_pin.sym} 820 3000 0 1 {name=lMPO1w lab=vin}
+T {16 uA threshold} 870 2975 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 3000 0 0 {name=MPO1C L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 2970 0 1 {name=lMPO1Ct lab=ot}
+C {lab_pin.sym} 1220 3030 0 1 {name=lMPO1Cb lab=a0}
+C {lab_pin.sym} 1180 3000 0 0 {name=lMPO1Cg lab=vcp}
+C {lab_pin.sym} 1220 3000 0 1 {name=lMPO1Cw lab=vin}
+T {cascode, small drain on a0} 1270 2975 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 3000 0 0 {name=MNO1C L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 2970 0 1 {name=lMNO1Ct lab=a0}
+C {lab_pin.sym} 1620 3030 0 1 {name=lMNO1Cb lab=oc}
+C {lab_pin.sym} 1580 3000 0 0 {name=lMNO1Cg lab=vcn}
+C {lab_pin.sym} 1620 3000 0 1 {name=lMNO1Cw lab=gnd}
+T {cascode, small drain on a0} 1670 2975 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3200 0 0 {name=MNAR L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 3170 0 1 {name=lMNARt lab=acl}
+C {lab_pin.sym} 20 3230 0 1 {name=lMNARb lab=gnd}
+C {lab_pin.sym} -20 3200 0 0 {name=lMNARg lab=nbb}
+C {lab_pin.sym} 20 3200 0 1 {name=lMNARw lab=gnd}
+T {0.5 uA from the clamp reference} 70 3175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 3200 0 0 {name=MPCR L=2 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 3170 0 1 {name=lMPCRt lab=acr}
+C {lab_pin.sym} 420 3230 0 1 {name=lMPCRb lab=acl}
+C {lab_pin.sym} 380 3200 0 0 {name=lMPCRg lab=acl}
+C {lab_pin.sym} 420 3200 0 1 {name=lMPCRw lab=vin}
+T {clamp reference, so MPAD idles near 5 nA} 470 3175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 3200 0 0 {name=MPAR L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 3170 0 1 {name=lMPARt lab=vin}
+C {lab_pin.sym} 820 3230 0 1 {name=lMPARb lab=acr}
+C {lab_pin.sym} 780 3200 0 0 {name=lMPARg lab=acr}
+C {lab_pin.sym} 820 3200 0 1 {name=lMPARw lab=vin}
+T {replica of MPAD} 870 3175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 3200 0 0 {name=MPCL L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 3170 0 1 {name=lMPCLt lab=a0}
+C {lab_pin.sym} 1220 3230 0 1 {name=lMPCLb lab=gnd}
+C {lab_pin.sym} 1180 3200 0 0 {name=lMPCLg lab=acl}
+C {lab_pin.sym} 1220 3200 0 1 {name=lMPCLw lab=vin}
+T {clamp, holds a0 just below conduction} 1270 3175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 3200 0 0 {name=MPH4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 3170 0 1 {name=lMPH4t lab=vin}
+C {lab_pin.sym} 1620 3230 0 1 {name=lMPH4b lab=acl}
+C {lab_pin.sym} 1580 3200 0 0 {name=lMPH4g lab=over_enable}
+C {lab_pin.sym} 1620 3200 0 1 {name=lMPH4w lab=vin}
+T {releases the clamp while disabled} 1670 3175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 3400 0 0 {name=MPAD L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 3370 0 1 {name=lMPADt lab=vin}
+C {lab_pin.sym} 20 3430 0 1 {name=lMPADb lab=a0}
+C {lab_pin.sym} -20 3400 0 0 {name=lMPADg lab=a0}
+C {lab_pin.sym} 20 3400 0 1 {name=lMPADw lab=vin}
+T {a0 diode, short L for a small node} 70 3375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 3400 0 0 {name=MPSY L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 3370 0 1 {name=lMPSYt lab=vin}
+C {lab_pin.sym} 420 3430 0 1 {name=lMPSYb lab=syc}
+C {lab_pin.sym} 380 3400 0 0 {name=lMPSYg lab=a0}
+C {lab_pin.sym} 420 3400 0 1 {name=lMPSYw lab=vin}
+T {8 times the comparator excess into the sink gate} 470 3375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 3400 0 0 {name=MPSYC L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 3370 0 1 {name=lMPSYCt lab=syc}
+C {lab_pin.sym} 820 3430 0 1 {name=lMPSYCb lab=sd}
+C {lab_pin.sym} 780 3400 0 0 {name=lMPSYCg lab=vcp}
+C {lab_pin.sym} 820 3400 0 1 {name=lMPSYCw lab=vin}
+T {cascode against drain-induced lowering at 5 V} 870 3375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 3400 0 0 {name=MNSD L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 3370 0 1 {name=lMNSDt lab=sd}
+C {lab_pin.sym} 1220 3430 0 1 {name=lMNSDb lab=gnd}
+C {lab_pin.sym} 1180 3400 0 0 {name=lMNSDg lab=sd}
+C {lab_pin.sym} 1220 3400 0 1 {name=lMNSDw lab=gnd}
+T {sink gate diode, 1 to 25} 1270 3375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 3400 0 0 {name=MNUY L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 3370 0 1 {name=lMNUYt lab=pud}
+C {lab_pin.sym} 1620 3430 0 1 {name=lMNUYb lab=gnd}
+C {lab_pin.sym} 1580 3400 0 0 {name=lMNUYg lab=sd}
+C {lab_pin.sym} 1620 3400 0 1 {name=lMNUYw lab=gnd}
+T {half the sink gate current into the pull-up} 1670 3375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 3600 0 0 {name=MPUD L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 3570 0 1 {name=lMPUDt lab=vin}
+C {lab_pin.sym} 20 3630 0 1 {name=lMPUDb lab=pud}
+C {lab_pin.sym} -20 3600 0 0 {name=lMPUDg lab=pud}
+C {lab_pin.sym} 20 3600 0 1 {name=lMPUDw lab=vin}
+T {pull-up diode} 70 3575 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 3600 0 0 {name=MPUS L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 3570 0 1 {name=lMPUSt lab=vin}
+C {lab_pin.sym} 420 3630 0 1 {name=lMPUSb lab=pud}
+C {lab_pin.sym} 380 3600 0 0 {name=lMPUSg lab=ibias}
+C {lab_pin.sym} 420 3600 0 1 {name=lMPUSw lab=vin}
+T {0.25 uA dead zone, keeps the pull-up off while the sink idles} 470 3575 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 3600 0 0 {name=MPPU L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 3570 0 1 {name=lMPPUt lab=vin}
+C {lab_pin.sym} 820 3630 0 1 {name=lMPPUb lab=puc}
+C {lab_pin.sym} 780 3600 0 0 {name=lMPPUg lab=pud}
+C {lab_pin.sym} 820 3600 0 1 {name=lMPPUw lab=vin}
+T {pg pull-up, 8 times the diode} 870 3575 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 3600 0 0 {name=MPPUC L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 3570 0 1 {name=lMPPUCt lab=puc}
+C {lab_pin.sym} 1220 3630 0 1 {name=lMPPUCb lab=pg}
+C {lab_pin.sym} 1180 3600 0 0 {name=lMPPUCg lab=vcp}
+C {lab_pin.sym} 1220 3600 0 1 {name=lMPPUCw lab=vin}
+T {cascode against drain-induced lowering at 5 V} 1270 3575 0 0 0.2 0.2 {}
