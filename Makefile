@@ -1,9 +1,10 @@
 # weatherproof-ldo
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 CELLS := ldo_bias ldo_ea ldo_buffer ldo_pass ldo_divider
-NETLISTS := $(CELLS:%=build/%.spice)
+NETLISTS := $(CELLS:%=build/%.spice) $(CELLS:%=build/lvs/%.spice)
 
 .PHONY: all netlists typical test signoff check clean
 
@@ -14,7 +15,13 @@ netlists: $(NETLISTS)
 # netlist one leaf and check its port order against the symbol
 build/%.spice: cells/%.sch cells/%.sym scripts/check_netlist.tcl
 	@mkdir -p build $(HOME)/.xschem
-	$(XSCHEM) -o build -N $*.spice $<
+	$(XSCHEM) --tcl '$(XSCHEM_TCL)' -o build -N $*.spice $<
+	@tclsh scripts/check_netlist.tcl $@ cells/$*.sym
+
+# the same leaf for LVS, without the lvs_ignore wire loads
+build/lvs/%.spice: cells/%.sch cells/%.sym scripts/check_netlist.tcl
+	@mkdir -p build/lvs $(HOME)/.xschem
+	$(XSCHEM) --tcl '$(XSCHEM_TCL); set lvs_ignore 1' -o build/lvs -N $*.spice $<
 	@tclsh scripts/check_netlist.tcl $@ cells/$*.sym
 
 # typical load step, figures printed

@@ -202,27 +202,27 @@ C {lab_pin.sym} 1380 1000 0 0 {name=l120 lab=start}
 C {lab_pin.sym} 1420 1000 0 1 {name=l121 lab=gnd}
 T {kick, W/L 0.5 keeps the start-up surge below 40 uA, off once start is near 0 V} 1510 990 0 0 0.2 0.2 {}
 T {wire loads} 0 2000 0 0 0.3 0.3 {}
-C {capa.sym} 0 2100 0 0 {name=CW1 value=5f lvs_ignore=short m=1 device="wire load"}
+C {capa.sym} 0 2100 0 0 {name=CW1 value=5f lvs_ignore=open m=1 device="wire load"}
 C {lab_pin.sym} 0 2070 0 1 {name=l122 lab=nres}
 C {lab_pin.sym} 0 2130 0 1 {name=l123 lab=gnd}
-C {capa.sym} 200 2100 0 0 {name=CW2 value=10f lvs_ignore=short m=1 device="wire load"}
+C {capa.sym} 200 2100 0 0 {name=CW2 value=10f lvs_ignore=open m=1 device="wire load"}
 C {lab_pin.sym} 200 2070 0 1 {name=l124 lab=ngate}
 C {lab_pin.sym} 200 2130 0 1 {name=l125 lab=gnd}
-C {capa.sym} 400 2100 0 0 {name=CW3 value=5f lvs_ignore=short m=1 device="wire load"}
+C {capa.sym} 400 2100 0 0 {name=CW3 value=5f lvs_ignore=open m=1 device="wire load"}
 C {lab_pin.sym} 400 2070 0 1 {name=l126 lab=pgate}
 C {lab_pin.sym} 400 2130 0 1 {name=l127 lab=gnd}
-C {capa.sym} 600 2100 0 0 {name=CW4 value=5f lvs_ignore=short m=1 device="wire load"}
+C {capa.sym} 600 2100 0 0 {name=CW4 value=5f lvs_ignore=open m=1 device="wire load"}
 C {lab_pin.sym} 600 2070 0 1 {name=l128 lab=drive}
 C {lab_pin.sym} 600 2130 0 1 {name=l129 lab=gnd}
-C {capa.sym} 800 2100 0 0 {name=CW5 value=2f lvs_ignore=short m=1 device="wire load"}
+C {capa.sym} 800 2100 0 0 {name=CW5 value=2f lvs_ignore=open m=1 device="wire load"}
 C {lab_pin.sym} 800 2070 0 1 {name=l130 lab=casc}
 C {lab_pin.sym} 800 2130 0 1 {name=l131 lab=gnd}
-C {capa.sym} 1000 2100 0 0 {name=CW6 value=2f lvs_ignore=short m=1 device="wire load"}
+C {capa.sym} 1000 2100 0 0 {name=CW6 value=2f lvs_ignore=open m=1 device="wire load"}
 C {lab_pin.sym} 1000 2070 0 1 {name=l132 lab=start}
 C {lab_pin.sym} 1000 2130 0 1 {name=l133 lab=gnd}
-C {capa.sym} 1200 2100 0 0 {name=CW7 value=5f lvs_ignore=short m=1 device="wire load"}
+C {capa.sym} 1200 2100 0 0 {name=CW7 value=5f lvs_ignore=open m=1 device="wire load"}
 C {lab_pin.sym} 1200 2070 0 1 {name=l134 lab=ib_ea}
 C {lab_pin.sym} 1200 2130 0 1 {name=l135 lab=gnd}
-C {capa.sym} 1400 2100 0 0 {name=CW8 value=5f lvs_ignore=short m=1 device="wire load"}
+C {capa.sym} 1400 2100 0 0 {name=CW8 value=5f lvs_ignore=open m=1 device="wire load"}
 C {lab_pin.sym} 1400 2070 0 1 {name=l136 lab=ib_buf}
 C {lab_pin.sym} 1400 2130 0 1 {name=l137 lab=gnd}

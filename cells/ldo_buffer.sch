@@ -388,11 +388,11 @@ C {lab_pin.sym} 2020 2030 0 1 {name=l249 lab=gnd}
 C {lab_pin.sym} 1980 2000 0 0 {name=l250 lab=sd}
 C {lab_pin.sym} 2020 2000 0 1 {name=l251 lab=gnd}
 T {sink, 100 times the diode, at most about 3.2 mA} 2070 1975 0 0 0.2 0.2 {}
-C {capa.sym} 0 2200 0 0 {name=CW1 value=20f lvs_ignore=short m=1 device="wire load"}
+C {capa.sym} 0 2200 0 0 {name=CW1 value=20f lvs_ignore=open m=1 device="wire load"}
 C {lab_pin.sym} 0 2170 0 1 {name=l252 lab=pg}
 C {lab_pin.sym} 0 2230 0 1 {name=l253 lab=gnd}
 T {pg route to the pass array} 70 2175 0 0 0.2 0.2 {}
-C {capa.sym} 400 2200 0 0 {name=CW2 value=10f lvs_ignore=short m=1 device="wire load"}
+C {capa.sym} 400 2200 0 0 {name=CW2 value=10f lvs_ignore=open m=1 device="wire load"}
 C {lab_pin.sym} 400 2170 0 1 {name=l254 lab=in}
 C {lab_pin.sym} 400 2230 0 1 {name=l255 lab=gnd}
 T {input route} 470 2175 0 0 0.2 0.2 {}

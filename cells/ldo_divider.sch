@@ -37,7 +37,7 @@ C {lab_pin.sym} 2000 -30 0 1 {name=l19 lab=b3}
 C {lab_pin.sym} 2000 30 0 1 {name=l20 lab=gnd}
 C {lab_pin.sym} 1980 0 0 0 {name=l21 lab=gnd}
 T {bottom} 2070 -25 0 0 0.2 0.2 {}
-C {capa.sym} 0 200 0 0 {name=CW1 value=10f lvs_ignore=short m=1 device="wire load"}
+C {capa.sym} 0 200 0 0 {name=CW1 value=10f lvs_ignore=open m=1 device="wire load"}
 C {lab_pin.sym} 0 170 0 1 {name=l22 lab=fb}
 C {lab_pin.sym} 0 230 0 1 {name=l23 lab=gnd}
 T {fb route} 70 175 0 0 0.2 0.2 {}

@@ -280,15 +280,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1600 0 0 {name=CRDY model=cap_mim_m3_1 W=
 C {lab_pin.sym} 1600 1570 0 1 {name=l504 lab=cmp}
 C {lab_pin.sym} 1600 1630 0 1 {name=l505 lab=gnd}
 T {200 fF, keeps a fast fb ramp from setting the latch before MNR2 takes its share through RRDY} 1670 1575 0 0 0.2 0.2 {}
-C {capa.sym} 400 1200 0 0 {name=CW1 value=10f lvs_ignore=short m=1 device="wire load"}
+C {capa.sym} 400 1200 0 0 {name=CW1 value=10f lvs_ignore=open m=1 device="wire load"}
 C {lab_pin.sym} 400 1170 0 1 {name=l152 lab=out}
 C {lab_pin.sym} 400 1230 0 1 {name=l153 lab=gnd}
 T {output route to the buffer} 470 1175 0 0 0.2 0.2 {}
-C {capa.sym} 800 1200 0 0 {name=CW2 value=5f lvs_ignore=short m=1 device="wire load"}
+C {capa.sym} 800 1200 0 0 {name=CW2 value=5f lvs_ignore=open m=1 device="wire load"}
 C {lab_pin.sym} 800 1170 0 1 {name=l154 lab=f1}
 C {lab_pin.sym} 800 1230 0 1 {name=l155 lab=gnd}
 T {folding node} 870 1175 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1200 0 0 {name=CW3 value=5f lvs_ignore=short m=1 device="wire load"}
+C {capa.sym} 1200 1200 0 0 {name=CW3 value=5f lvs_ignore=open m=1 device="wire load"}
 C {lab_pin.sym} 1200 1170 0 1 {name=l156 lab=f2}
 C {lab_pin.sym} 1200 1230 0 1 {name=l157 lab=gnd}
 T {folding node} 1270 1175 0 0 0.2 0.2 {}

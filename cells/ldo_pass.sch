@@ -13,7 +13,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l5 lab=out}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=pg}
 C {lab_pin.sym} 20 0 0 1 {name=l7 lab=vin}
 T {nine of these, W/L 9000 in all, for 400 mV dropout at 50 mA at ss_hot} 70 -25 0 0 0.2 0.2 {}
-C {capa.sym} 400 0 0 0 {name=CW1 value=50f lvs_ignore=short m=1 device="wire load"}
+C {capa.sym} 400 0 0 0 {name=CW1 value=50f lvs_ignore=open m=1 device="wire load"}
 C {lab_pin.sym} 400 -30 0 1 {name=l8 lab=pg}
 C {lab_pin.sym} 400 30 0 1 {name=l9 lab=vin}
 T {gate route along the array} 470 -25 0 0 0.2 0.2 {}
