@@ -3,12 +3,15 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := ldo_bias ldo_ea ldo_buffer ldo_pass ldo_divider
 NETLISTS := $(CELLS:%=build/%.spice) $(CELLS:%=build/lvs/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists typical test signoff check clean
+.PHONY: all netlists layout layout-png typical test signoff check clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -24,6 +27,21 @@ build/lvs/%.spice: cells/%.sch cells/%.sym scripts/check_netlist.tcl
 	$(XSCHEM) --tcl '$(XSCHEM_TCL); set lvs_ignore 1' -o build/lvs -N $*.spice $<
 	@tclsh scripts/check_netlist.tcl $@ cells/$*.sym
 
+# drawn core cells, one prerequisite each
+layout: build/layout/ldo_bias.gds
+
+# Magic reads commands from stdin once a script stops, so a script that
+# fails would hang or leave an old GDS behind; the target is removed first.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) $< </dev/null
+	@test -s $@ || { echo "$<: no layout written"; exit 1; }
+
+# layout pictures for the documents
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py ldo_bias
+
 # typical load step, figures printed
 typical: netlists
 	signoff sim signoff/ldo.toml load_step --corner tt
@@ -31,14 +49,16 @@ typical: netlists
 test:
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/ldo.toml
 
-# tests, then the whole sign-off with its wall time, then the open items
-check: netlists
+# tests, then every sign-off configuration with its wall time, then the open items
+check: netlists layout
 	tclsh tests/all.tcl
-	@start=$$(date +%s); status=0; signoff run signoff/ldo.toml || status=$$?; \
-	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	    start=$$(date +%s); signoff run $$config || status=1; \
+	    echo "$$config: sign-off wall time $$(( $$(date +%s) - start )) s"; \
+	done; \
 	echo "==== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

@@ -14,12 +14,17 @@ xload_ea ib_ea ib_ea ea_src vin sky130_fd_pr__pfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.
 vbuf vin buf_src 0
 xload_buf ib_buf ib_buf buf_src vin sky130_fd_pr__pfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
 
+* Copy the kick device MS3 at the cell's labelled start and pgate nets.
+* An extracted cell renumbers its devices, so MS3's own current has no name.
+ekick_gate kick_gate 0 xbias.start 0 1
+ekick_drain kick_drain 0 xbias.pgate 0 1
+xkick kick_drain kick_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+
 .control
 set num_threads=1
 option noinit
 
-* Save the @-device drain current of xbias.MS3, because istartup_na is read from it.
-save v(xbias.nres) i(vea) i(vbuf) @m.xbias.xms3.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(xbias.nres) i(vea) i(vbuf) @m.xkick.msky130_fd_pr__nfet_g5v0d10v5[id]
 echo "bias: supply ramp, sweep and return"
 tran 20n 300u 0 20n
 
@@ -27,7 +32,7 @@ tran 20n 300u 0 20n
 let last = length(time) - 1
 let iea = i(vea)
 let ibuf = i(vbuf)
-let istart = @m.xbias.xms3.msky130_fd_pr__nfet_g5v0d10v5[id]
+let istart = @m.xkick.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 * time the settling
 let nres = v(xbias.nres)

@@ -5,43 +5,44 @@ V {}
 S {}
 E {}
 T {ldo_bias} -600 -1400 0 0 0.6 0.6 {}
+T {finger counts (nf) are those of the drawn cell, 20 to 25 um a finger, same W and L as one wide device} 0 -1400 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -1300 0 0 {name=p1 lab=vin}
 C {iopin.sym} -600 -1260 0 0 {name=p2 lab=gnd}
 C {iopin.sym} -600 -1220 0 0 {name=p3 lab=ib_ea}
 C {iopin.sym} -600 -1180 0 0 {name=p4 lab=ib_buf}
 T {PMOS mirror} 0 -1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -1200 0 0 {name=MP1 L=4 W=80 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -1200 0 0 {name=MP1 L=4 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -1230 0 1 {name=l1 lab=vin}
 C {lab_pin.sym} 20 -1170 0 1 {name=l2 lab=pmid1}
 C {lab_pin.sym} -20 -1200 0 0 {name=l3 lab=pgate}
 C {lab_pin.sym} 20 -1200 0 1 {name=l4 lab=vin}
 T {self-cascode top, W/L 20 in weak inversion keeps Vsg at 1.21 V at 2.3 V ss cold, L=4 for low DIBL} 110 -1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -1050 0 0 {name=MP1C L=0.5 W=400 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -1050 0 0 {name=MP1C L=0.5 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -1080 0 1 {name=l5 lab=pmid1}
 C {lab_pin.sym} 20 -1020 0 1 {name=l6 lab=pgate}
 C {lab_pin.sym} -20 -1050 0 0 {name=l7 lab=pgate}
 C {lab_pin.sym} 20 -1050 0 1 {name=l8 lab=vin}
 T {self-cascode bottom, W/L 800 leaves MP1 0.18 V Vsd, in saturation at 2.3 V ss cold} 110 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -1200 0 0 {name=MP3 L=4 W=80 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -1200 0 0 {name=MP3 L=4 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 -1230 0 1 {name=l9 lab=vin}
 C {lab_pin.sym} 1420 -1170 0 1 {name=l10 lab=pmid3}
 C {lab_pin.sym} 1380 -1200 0 0 {name=l11 lab=pgate}
 C {lab_pin.sym} 1420 -1200 0 1 {name=l12 lab=vin}
 T {copy of MP1, feeds drive} 1510 -1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -1050 0 0 {name=MP3C L=0.5 W=400 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -1050 0 0 {name=MP3C L=0.5 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 -1080 0 1 {name=l13 lab=pmid3}
 C {lab_pin.sym} 1420 -1020 0 1 {name=l14 lab=drive}
 C {lab_pin.sym} 1380 -1050 0 0 {name=l15 lab=pgate}
 C {lab_pin.sym} 1420 -1050 0 1 {name=l16 lab=vin}
 T {copy of MP1C, holds the copy to 1 % from 2.3 V to 5 V} 1510 -1060 0 0 0.2 0.2 {}
 T {CTAT loop} 0 -850 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -750 0 0 {name=MNA L=2 W=50 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -750 0 0 {name=MNA L=2 W=50 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -780 0 1 {name=l17 lab=drive}
 C {lab_pin.sym} 20 -720 0 1 {name=l18 lab=gnd}
 C {lab_pin.sym} -20 -750 0 0 {name=l19 lab=ngate}
 C {lab_pin.sym} 20 -750 0 1 {name=l20 lab=gnd}
 T {W/L 25 in weak inversion keeps ngate at 0.87 V at 2.3 V ss cold} 110 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 -750 0 0 {name=MNB L=1 W=200 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 -750 0 0 {name=MNB L=1 W=200 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 -780 0 1 {name=l21 lab=pgate}
 C {lab_pin.sym} 1420 -720 0 1 {name=l22 lab=ngate}
 C {lab_pin.sym} 1380 -750 0 0 {name=l23 lab=drive}
@@ -98,25 +99,25 @@ C {lab_pin.sym} 1420 -270 0 1 {name=l52 lab=casc}
 C {lab_pin.sym} 1380 -300 0 0 {name=l53 lab=drive}
 C {lab_pin.sym} 1420 -300 0 1 {name=l54 lab=gnd}
 T {cascode holds the MN2 drains at 0.3 V to 0.8 V against DIBL, W/L 5 leaves it 0.32 V Vds at 2.3 V ss cold} 1510 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MN2A L=2 W=50 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MN2A L=2 W=50 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l55 lab=casc}
 C {lab_pin.sym} 20 30 0 1 {name=l56 lab=nres}
 C {lab_pin.sym} -20 0 0 0 {name=l57 lab=ngate}
 C {lab_pin.sym} 20 0 0 1 {name=l58 lab=gnd}
 T {one of 4 copies of MNA, area ratio 4 sets the PTAT step} 110 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 0 0 0 {name=MN2B L=2 W=50 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 0 0 0 {name=MN2B L=2 W=50 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l59 lab=casc}
 C {lab_pin.sym} 1420 30 0 1 {name=l60 lab=nres}
 C {lab_pin.sym} 1380 0 0 0 {name=l61 lab=ngate}
 C {lab_pin.sym} 1420 0 0 1 {name=l62 lab=gnd}
 T {copy of MN2A} 1510 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 150 0 0 {name=MN2C L=2 W=50 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 150 0 0 {name=MN2C L=2 W=50 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l63 lab=casc}
 C {lab_pin.sym} 20 180 0 1 {name=l64 lab=nres}
 C {lab_pin.sym} -20 150 0 0 {name=l65 lab=ngate}
 C {lab_pin.sym} 20 150 0 1 {name=l66 lab=gnd}
 T {copy of MN2A} 110 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 150 0 0 {name=MN2D L=2 W=50 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 150 0 0 {name=MN2D L=2 W=50 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 120 0 1 {name=l67 lab=casc}
 C {lab_pin.sym} 1420 180 0 1 {name=l68 lab=nres}
 C {lab_pin.sym} 1380 150 0 0 {name=l69 lab=ngate}
@@ -128,13 +129,13 @@ C {lab_pin.sym} 2800 180 0 1 {name=l72 lab=gnd}
 C {lab_pin.sym} 2780 150 0 0 {name=l73 lab=gnd}
 T {R = R1 = 70.6 kOhm (res_high_po 0.35 x 70 um, tt, 27 C). v(nres)/R is only the PTAT share of the reference, 1.07 uA of 2.0 uA at tt, and R3 carries the CTAT rest} 2910 140 0 0 0.2 0.2 {}
 T {outputs} 0 400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 500 0 0 {name=MN3 L=2 W=50 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 500 0 0 {name=MN3 L=2 W=50 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l74 lab=ib_ea}
 C {lab_pin.sym} 20 530 0 1 {name=l75 lab=gnd}
 C {lab_pin.sym} -20 500 0 0 {name=l76 lab=ngate}
 C {lab_pin.sym} 20 500 0 1 {name=l77 lab=gnd}
 T {1:1 copy of MNA, 2 uA sink, L=2 holds the 1 V to 3.8 V drain swing to 6 %} 110 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 500 0 0 {name=MN4 L=2 W=50 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 500 0 0 {name=MN4 L=2 W=50 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 470 0 1 {name=l78 lab=ib_buf}
 C {lab_pin.sym} 1420 530 0 1 {name=l79 lab=gnd}
 C {lab_pin.sym} 1380 500 0 0 {name=l80 lab=ngate}
@@ -189,7 +190,7 @@ C {lab_pin.sym} 20 1880 0 1 {name=l111 lab=start}
 C {lab_pin.sym} -20 1850 0 0 {name=l112 lab=gnd}
 C {lab_pin.sym} 20 1850 0 1 {name=l113 lab=vin}
 T {part of the pull-up stack} 110 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 800 0 0 {name=MS2 L=2 W=50 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 800 0 0 {name=MS2 L=2 W=50 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 1 {name=l114 lab=start}
 C {lab_pin.sym} 1420 830 0 1 {name=l115 lab=gnd}
 C {lab_pin.sym} 1380 800 0 0 {name=l116 lab=ngate}
