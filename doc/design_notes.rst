@@ -49,6 +49,48 @@ Operating points in the wrong state
    ``.op`` found false states of the self-biased loop. Every bias figure is
    now taken from a transient.
 
+Wire loads shorted in the LVS netlist
+   The wire loads (CW1 to CW8) were marked ``lvs_ignore=short``. Netlisted with
+   xschem's ``lvs_ignore`` set, a shorted instance joins its nets, so each load
+   would have tied its net to ``gnd``, and xschem stops with a net short. The
+   loads are now ``lvs_ignore=open`` in every leaf: the LVS netlist
+   (``build/lvs/CELL.spice``) leaves them out, and the simulation netlist keeps
+   them.
+
+Drains of neighbouring mirror devices too close
+   With the rings of the ``ngate`` mirror sharing their sides, the
+   high-voltage n implant around one drain came within 0.7 um of the next
+   (hvntm.2, 14 errors in Magic and 7 in KLayout). The rings now stand 0.6 um
+   apart.
+
+Contacts of abutting rings too close
+   Where two rings share a side, the contact rows to their metal met closer
+   than 0.19 um (mcon.2). The ring metal of the mirror and pfet devices covers
+   the middle half of one side only, and the rails join the rings.
+
+Metal on the sides of a resistor ring
+   The res_high_po ring is too narrow for contacts on its sides (metal1 width
+   and mcon errors inside the generated cell). A ring of li alone would put a
+   few kilohm in series with R1, so R1 is turned round: its ``gnd`` end sits on
+   the ring at the rail, and ``nres`` reaches its head on metal2.
+
+Pull-up ring partly over the pfet ring
+   The pull-up chain first shared its lowest ring with the top of the pfet row,
+   but the two contact rows overlapped only in part, which Magic refuses
+   between subcells. The chain now has a ring of its own, tied to ``vin``, and
+   its well merges with the pfet row's.
+
+Gate stub beside a drain stripe
+   The stub from MNB's gate strap started over a contact stripe and came
+   0.125 um from it (met1.2). Gate stubs now leave from a finger's centre.
+
+Kick current lost in the extracted cell
+   The bias bench read ``istartup_na`` from ``@m.xbias.xms3``, which the
+   extracted netlist renumbers. The bench now copies MS3 at the labelled
+   ``start`` and ``pgate`` nets and reads the copy's drain current. On the
+   schematic it gives the figure of the old probe (5.04e-5 nA at tt, 1.29e-8 nA
+   at ss_cold). Under mismatch the copy draws a sample of its own.
+
 Error amplifier and ready latch
 -------------------------------
 

@@ -70,15 +70,17 @@ faults. The two stretch goals are printed and gate nothing.
 
 The first command netlists the leaf cells and runs the load step at the typical
 corner, printing the output voltage, the undershoot and the overshoot at 3.3, 2.3
-and 5.0 V. The second runs the tcltest tests, then the whole sign-off
-`signoff run signoff/ldo.toml` with its wall time, and prints `signoff/pending`.
-It fails when a test fails or the sign-off ends in SIGNOFF FAIL or SIGNOFF ERROR.
-CI runs `.ci/run`, which installs what is missing (make, Tcl, ngspice and xschem
-from Debian's packages) and then runs `make check`.
+and 5.0 V. The second netlists the leaves, draws the core's layout, runs the
+tcltest tests, then `signoff run` on every configuration in `signoff/`
+(`ldo.toml` and `core.toml`) with its wall time, and prints `signoff/pending`.
+It fails when a test fails or a sign-off ends in SIGNOFF FAIL or SIGNOFF ERROR.
+CI runs `.ci/run`, which installs what is missing (make, Tcl, ngspice, xschem,
+Magic, netgen and KLayout from Debian's packages) and then runs `make check`.
 
 The project needs these tools on the path: `signoff` (the sign-off command, read
-`signoff help`), ngspice, xschem, tclsh and make, and the sky130A kit under
-`$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. A
+`signoff help`), ngspice, xschem, Magic, netgen, KLayout, tclsh and make, and the
+sky130A kit under `$PDK_ROOT`. `make layout-png` also needs `$PYTHON_EXE`, a
+Python with the klayout module. Only a last line of SIGNOFF PASS from `signoff run` is signed off. A
 run that ends in SIGNOFF OPEN has met everything except the items listed in
 `signoff/pending`, which are not signed off.
 
@@ -94,7 +96,65 @@ run that ends in SIGNOFF OPEN has met everything except the items listed in
 | `ldo_divider` | `top fb gnd` | six res_high_po units, 1 : 2, about 6 uA |
 
 Leaf cells are xschem schematics in `cells/` with the reason for each size beside
-the device and their wire loads as capacitors marked `lvs_ignore`.
+the device and their wire loads as capacitors marked `lvs_ignore=open`. `make
+netlists` writes two netlists of each leaf: `build/CELL.spice` for simulation,
+with the wire loads, and `build/lvs/CELL.spice` for LVS, without them.
+
+## Layout
+
+The bias cell is drawn by `layout/ldo_bias.tcl`, a Magic script that places the
+kit's device generators and draws every wire itself. `make layout` runs it in
+batch and writes `build/layout/ldo_bias.gds`; `make layout-png` draws the picture
+below from it.
+
+![ldo_bias layout](doc/layout_ldo_bias.png)
+
+The nfet row along the bottom holds the start-up kick (MS3), the cascode (MNC),
+the follower (MNB) and the eight devices on `ngate` in the order MS2, MN3, MN2A,
+MN2B, MNA, MN2C, MN2D, MN4, so that MNA, the MN2 group and the two outputs share
+one centre. The pfet row above it holds MP1 and MP3 as ABBA halves and their
+cascodes likewise, with the `pgate` strap along its lower edge. The pull-up
+chain sits above the pfet row, the 40 um MIM capacitor (CC) at the top edge with
+no other metal3 beneath it, and the resistors (R1 and the eight segments of R3)
+along the right edge. Every device has its own guard ring. Metal1 stays inside
+the devices, metal2 runs across and metal3 up and down.
+
+| Port | Layer | Place |
+|---|---|---|
+| `vin` | metal1 | rail above the pfet row, left end |
+| `gnd` | metal1 | rail along the bottom edge |
+| `ib_ea` | metal2 | bottom edge, below MN3 |
+| `ib_buf` | metal2 | bottom edge, below MN4 |
+
+The inner nets `nres`, `pgate`, `start`, `ngate`, `drive` and `casc` are
+labelled in the top cell, so that a bench can probe them (`v(xbias.nres)`) on the
+extracted cell too. Wide devices are drawn in fingers of 20 to 25 um, and the
+schematic has the same finger counts at the same W and L.
+
+`signoff/core.toml` judges the drawn leaves on their own: DRC in KLayout's deck
+and Magic's full rules, LVS against `build/lvs/ldo_bias.spice`, extraction, and
+the two bias rows at the five corners on the extracted cell. `signoff/ldo.toml`
+gives `ldo_bias` its layout too, so every bench of the regulator simulates the
+extracted bias cell, while the other leaves are still schematics.
+
+In one run of `.ci/run` on commit bf9dcdc, in a fresh clone with an empty HOME,
+`signoff run signoff/core.toml` ended in SIGNOFF PASS after 9 s. Neither deck
+found a DRC error, LVS matched, the cell measures 89.2 by 107.4 um (9581.7 um2),
+and the extracted cell's current stayed between 1.774 uA (ss_hot) and 2.342 uA
+(ff_cold) over the supply ramp and sweep. In the same run `signoff/ldo.toml`, with
+the extracted bias cell, ended in SIGNOFF OPEN with the rows of `signoff/pending`
+open. Extraction changes the bias cell's figures little (`signoff sim
+signoff/ldo.toml bias`, against a copy of the configuration without the layout
+key for the schematic, which keeps its wire loads):
+
+| Figure | Corner | Schematic | Extracted |
+|---|---|---|---|
+| Lowest output current (`ib_min_ua`) | tt | 1.9926 uA | 1.9926 uA |
+| Highest output current (`ib_max_ua`) | tt | 2.1014 uA | 2.1037 uA |
+| Settling after the supply ramp (`bias_settle_us`) | tt | 8.20 us | 8.79 us |
+| Lowest output current (`ib_min_ua`) | ss_cold | 1.8112 uA | 1.8113 uA |
+| Highest output current (`ib_max_ua`) | ss_cold | 1.9125 uA | 1.9149 uA |
+| Settling after the supply ramp (`bias_settle_us`) | ss_cold | 10.57 us | 11.36 us |
 
 ## Benches
 
@@ -124,3 +184,4 @@ The Tcl measurements (`scripts/`) have tcltest tests in `tests/`, run by
 
 - `doc/design_review.rst`: the review findings with their present results.
 - `doc/design_notes.rst`: the design failures met, with cause and fix.
+- `doc/layout_ldo_bias.png`: the bias cell's layout, drawn by `scripts/layout_png.py`.
