@@ -33,18 +33,21 @@ iin_c 0 in_c 0
 epg_c pg_cs 0 pg30 0 1
 vpg_c pg_c pg_cs pwl 0 0 5u 0 5.001u 10m 10u 10m 10.001u -10m
 
+* copy the replica current with a device like the adaptive diode MNA, as the amplifier does
+xcopy copy_d ia_c 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0
+vcopy vin copy_d 0
+
 .control
 set num_threads=1
 option noinit
 
-* Save the @-device drain current of xcond.MPREP, because iadapt_ua is read from it.
 save i(vout30) i(vpg_g) i(vpg_l) i(vpg_c) v(in_g) v(in_l) v(in_c) v(pg30)
-save @m.xcond.xmprep.msky130_fd_pr__pfet_g5v0d10v5[id]
+save i(vcopy)
 echo "buffer: gain, large-signal currents and pg conductance"
 tran 10n 20u 0 2n
 
 * resample on a 10 ns grid
-let irep = @m.xcond.xmprep.msky130_fd_pr__pfet_g5v0d10v5[id]
+let irep = i(vcopy)
 let ipass = i(vout30)
 let ipg_gain = i(vpg_g)
 let ipg_large = i(vpg_l)

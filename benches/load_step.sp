@@ -1,6 +1,7 @@
 weatherproof-ldo load step
 
 .include spice/ldo.spice
+.param ilow=1m ihigh=30m
 
 * supply, 0.1 ohm and 1 nH
 vsupply supply 0 pwl 0 0 10u {vdd}
@@ -16,8 +17,8 @@ xdut vin vout vout vref 0 ldo
 * 200 pF on-chip load
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=10 m=10
 
-* load current, 1 to 30 to 1 mA with 300 ns edges
-iload vout 0 pwl 0 0 10u 1m 60u 1m 60.3u 30m 75u 30m 75.3u 1m
+* load current, ilow to ihigh and back with 300 ns edges (1 to 30 mA unless set)
+iload vout 0 pwl 0 0 10u {ilow} 60u {ilow} 60.3u {ihigh} 75u {ihigh} 75.3u {ilow}
 
 .control
 set num_threads=1

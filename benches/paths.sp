@@ -8,13 +8,22 @@ xpass vin pg1 out1 ldo_pass
 vout1 out1 0 1.8
 bservo 0 pg1 i = 1e-3 * (i(vout1) - 1m)
 
-* hold pg and out, ready high
-xbuf vin 0 in pg out sense vin vin ibias iadapt ldo_buffer
-ibias ibias 0 2u
-iin 0 in 0
+* one buffer for each side of the paths and one with both sides disabled, pg and out held
+* Each side's current is its buffer's current into pg or out less that of the disabled buffer,
+* so no device current is probed and the bench runs on an extracted buffer as well.
 epg pg_hold 0 pg1 0 1
-vpg pg pg_hold 0
-vout out 0 1.8
+xunder vin 0 in_under pg_under out_under sense 0 vin ib_under ia_under ldo_buffer
+ibias_under ib_under 0 2u
+vpg_under pg_under pg_hold 0
+vout_under out_under 0 1.8
+xover vin 0 in_over pg_over out_over sense vin 0 ib_over ia_over ldo_buffer
+ibias_over ib_over 0 2u
+vpg_over pg_over pg_hold 0
+vout_over out_over 0 1.8
+xoff vin 0 in_off pg_off out_off sense 0 0 ib_off ia_off ldo_buffer
+ibias_off ib_off 0 2u
+vpg_off pg_off pg_hold 0
+vout_off out_off 0 1.8
 
 * sense steps of 20 mV, 50 mV and 200 mV, each way, then 200 mV ramps over 600 ns,
 * then 300 mV ramps at 4.5 V/us, the slope of the output on the load step
@@ -34,25 +43,21 @@ vsense sense 0 pwl 0 1.8
 set num_threads=1
 option noinit
 
-* Save the @-device drain currents of the four output devices, because the two pairs share out and pg.
-save i(vout1) v(in) v(sense) v(xbuf.gu) v(xbuf.go)
-save @m.xbuf.xmpf.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xbuf.xmnsk.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xbuf.xmnpdc.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xbuf.xmppuc.msky130_fd_pr__pfet_g5v0d10v5[id]
+save i(vout1) v(in_under) v(sense) v(xunder.gu) v(xover.go)
+save i(vout_under) i(vpg_under) i(vout_over) i(vpg_over) i(vout_off) i(vpg_off)
 echo "paths: sense steps and ramps"
 tran 0.1n 44u 0 0.5n
 
 * resample on a 0.1 ns grid
-let ifeed = @m.xbuf.xmpf.msky130_fd_pr__pfet_g5v0d10v5[id]
-let isink = @m.xbuf.xmnsk.msky130_fd_pr__nfet_g5v0d10v5[id]
-let ipd = @m.xbuf.xmnpdc.msky130_fd_pr__nfet_g5v0d10v5[id]
-let ipu = @m.xbuf.xmppuc.msky130_fd_pr__pfet_g5v0d10v5[id]
+let ifeed = i(vout_under) - i(vout_off)
+let ipd = i(vpg_off) - i(vpg_under)
+let isink = i(vout_off) - i(vout_over)
+let ipu = i(vpg_over) - i(vpg_off)
 let ipass = i(vout1)
-let vinput = v(in)
+let vinput = v(in_under)
 let vsense = v(sense)
-let vcouple_under = v(xbuf.gu)
-let vcouple_over = v(xbuf.go)
+let vcouple_under = v(xunder.gu)
+let vcouple_over = v(xover.go)
 linearize ifeed isink ipd ipu ipass vinput vsense vcouple_under vcouple_over
 let tripped = 1
 
