@@ -25,7 +25,7 @@ iload vout 0 {iload}
 * start the operating point from the regulating state, ready latch set and the
 * transient paths idle; without the last four the solver can settle with the sink on
 .nodeset v(vout)=1.8 v(vsense)=1.8 v(xdut.fb)=1.2 v(xdut.xea.nready)=0 v(xdut.ready)={vdd} v(xdut.over_enable)={vdd} v(xdut.under_enable)={vdd}
-+ v(xdut.xbuf.a0)={vdd} v(xdut.xbuf.sd)=0 v(xdut.xbuf.y0)=0 v(xdut.xbuf.fd)={vdd}
++ v(xdut.xbuf.a0)={vdd - 0.7} v(xdut.xbuf.sd)=0.45 v(xdut.xbuf.y0)=0.6 v(xdut.xbuf.fd)={vdd - 0.8} v(xdut.xbuf.pdd)=0 v(xdut.xbuf.pud)={vdd}
 
 .control
 set num_threads=1
