@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/%.spice) $(CELLS:%=build/lvs/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout layout-png typical test signoff check clean
+.PHONY: all netlists layout layout-png typical test signoff check crossings clean
 
 all: netlists layout
 
@@ -60,6 +60,18 @@ check: netlists layout
 	    echo "$$config: sign-off wall time $$(( $$(date +%s) - start )) s"; \
 	done; \
 	echo "==== signoff/pending"; cat signoff/pending; exit $$status
+
+# leaf benches once at the corner crossings outside CI, two benches at a time;
+# a run that gives no value fails the target, a missed row is only printed
+CROSSINGS := ss_cold ff_hot ss_low_passives ff_high_passives ss_cold_5v0 ff_hot_2v3
+LEAF_BENCHES := bias ea buffer pass divider
+crossings: netlists layout
+	@mkdir -p build/crossings
+	@echo $(LEAF_BENCHES) | xargs -n 1 -P 2 sh -c 'for corner in $(CROSSINGS); do \
+	    signoff sim benches/crossings.toml $$0 --corner $$corner > build/crossings/$$0.$$corner.log 2>&1; \
+	done'
+	@cat build/crossings/*.log | grep -v '^Not a sign-off' | tee build/crossings/summary.txt
+	@! grep -q 'not measured\|exit code\|no line' build/crossings/summary.txt
 
 clean:
 	rm -rf build

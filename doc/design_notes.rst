@@ -223,6 +223,69 @@ Pull-up with the input collapsed
    met at every corner (61.6 mV of overshoot at worst, ff_hot), so the budget
    row stays in ``signoff/pending``.
 
+Paths acted only after 90 to 130 mV
+   On a 4.5 V/us ramp of ``sense`` at ss_hot (``paths``, first cut) the feed
+   reached a tenth of its bound after 184 mV and the sink after 228 mV. The
+   comparator nodes ``y0`` and ``a0`` rested at a rail, so a few microamperes
+   of comparator excess had to slew them by 0.7 V through the gates of
+   mirrors with ratios of 400 before any path conducted. The nodes are now
+   clamped just below conduction by source followers (MNCL, MPCL) whose gates
+   come from replica stacks (MNCR with MNYR, MPCR with MPAR), the mirrors
+   that hang on them are short (L = 0.5 um) and the ratio to the output
+   devices is 200 in two steps of 8 and 25. Three attempts are recorded in
+   the table below. The load step improved far more than the ramp figures:
+   179 mV of undershoot at ss_hot and 2.3 V became 115 mV.
+
+   ========================================= ============ ============ ============ ============
+   ``paths`` at ss_hot, mV of ``sense``       feed tenth   feed half    sink tenth   sink half
+   ========================================= ============ ============ ============ ============
+   first cut                                  184          197          228          251
+   clamp on ``y0``, mirrors at L = 1 um       118          142          228          252
+   mirrors at L = 0.5 um, 1 : 12.5 feed       89           118          229          252
+   clamp on ``a0``, pg paths behind dead      94           112          146          182
+   zones, wider clamp margin (present)
+   ========================================= ============ ============ ============ ============
+
+   The ramp rows (40 and 60 mV) stay in ``signoff/pending``. What remains is
+   the exponential swing of the clamped node: its idle sets the output idle
+   through the ratio of 200, and the 1 uA idle rows leave about 0.3 V of
+   swing at 125 C.
+
+A clamped pull-down pulled the regulator off its set point
+   With the pg pull-down mirrored straight from the clamped ``y0``, its idle
+   current (0.13 uA at ss_hot, several microamperes at 5.0 V) had to be
+   balanced by the amplifier, which moved the output by 40 mV, and at ff_hot
+   and 5.0 V the output ran up to 2.4 V at 30 mA (``load_step``). Any idle
+   current on ``pg`` counts against the amplifier's few microamperes. The
+   pull-down and pull-up now take their drive from the feed and sink gates
+   through a dead zone (MNPDS, 2 uA, and MPUS, 0.25 uA), so they rest at
+   zero gate voltage, and their idle is below 10 pA.
+
+Feed idle grew with the supply
+   The feed idled at 0.9 uA at tt and 2.3 V but at 8 uA at 5.0 V and 20 uA at
+   ff_hot and 5.0 V (``paths``). Drain-induced barrier lowering of the feed
+   device (L = 0.5 um, 3.2 V across it) and of the clamp device sets this.
+   Cascodes on the feed mirror (MNFYC) and the pull-down mirror (MPPYC) took
+   out part of it. The feed idle flows into the load, so it costs no ground
+   current.
+
+False loop operating point with both output paths on
+   At ff_cold, 1 mA and 5.0 V the operating point of ``loop`` landed at
+   0.35 V with the feed and the sink both conducting, while the same corner
+   regulates in ``load_step``. The ``y0`` clamp sat close to conduction at
+   5.0 V. Widening its margin (MNCR from 80 to 200 um) removed the false
+   state, and the node sets of ``loop`` and ``psrr`` now start ``y0``,
+   ``fd``, ``a0`` and ``sd`` at their clamped levels. The undershoot at
+   ss_hot moved from 114 to 115 mV.
+
+Feed transconductance below its row
+   The first cut's feed reached 0.155 S (``paths`` row
+   ``feed_transconductance``) through a mirror ratio of 400 and a 4.8 mA
+   bound. With the clamped node the ratio is 200 and the bound at 2.3 V is set
+   by the feed device's 0.5 V of headroom (1.25 mA at ss_hot), so the slope is
+   0.02 S. The row stays in ``signoff/pending``. The load step itself is
+   better than before at every corner.
+
 Pass device and load
 --------------------
 
