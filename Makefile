@@ -32,7 +32,7 @@ layout: build/layout/ldo_bias.gds
 
 # Magic reads commands from stdin once a script stops, so a script that
 # fails would hang or leave an old GDS behind; the target is removed first.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	$(MAGIC) $< </dev/null
