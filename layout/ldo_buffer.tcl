@@ -1,0 +1,631 @@
+# ldo_buffer layout
+
+set output build/layout/ldo_buffer.gds
+set top ldo_buffer
+source [file join [file dirname [info script]] draw.tcl]
+
+# Transistors: finger width, length, fingers, then drain, gate and source.
+# Every finger of a device has the same width, so its W is width times fingers.
+set transistors {
+    MNNB  nfet 4    2   1  {nbb nbb gnd}
+    MNCP  nfet 1    8   1  {vcp vcn gnd}
+    MNCB  nfet 1    8   1  {vcn vcn gnd}
+    MNAB  nfet 8    2   1  {pab nbb gnd}
+    MNBA  nfet 0.8  1   1  {abx iadapt gnd}
+    MNBAL nfet 8    2   6  {pab nbb abx}
+    MNOC  nfet 8    1   1  {pg vcn nc}
+    MNA   nfet 8    1   5  {iadapt iadapt gnd}
+    MNIV  nfet 1    0.5 1  {nover over_enable gnd}
+    MNUB  nfet 4    2   1  {nub nub gnd}
+    MNSU  nfet 1    0.5 1  {gu nunder nub}
+    MNU1  nfet 4    2   16 {yc gu gnd}
+    MNH1  nfet 1    0.5 1  {y0 nunder gnd}
+    MNOB  nfet 4    2   1  {nob nob gnd}
+    MNSO  nfet 1    0.5 1  {go nover nob}
+    MNO1L nfet 8    2   12 {ol nbb gnd}
+    MNO1  nfet 4    2   24 {oc go ol}
+    MNSK  nfet 10   0.5 10 {out sd gnd}
+    MNIU  nfet 1    0.5 1  {nunder under_enable gnd}
+    MNU1C nfet 8    1   1  {y0 vcn yc}
+    MNCR  nfet 8    2   10 {ycl ycl ycr}
+    MNYR  nfet 1    0.5 1  {ycr ycr gnd}
+    MNCL  nfet 4    2   1  {vin ycl y0}
+    MNH2  nfet 1    0.5 1  {ycl nunder gnd}
+    MNYD  nfet 1    0.5 1  {y0 y0 gnd}
+    MNFY  nfet 8    0.5 1  {fyc y0 gnd}
+    MNFYC nfet 8    0.5 1  {fd vcn fyc}
+    MNPDD nfet 1    0.5 1  {pdd pdd gnd}
+    MNPDS nfet 8    2   1  {pdd nbb gnd}
+    MNPD  nfet 8    0.5 1  {pdc pdd gnd}
+    MNPDC nfet 8    0.5 1  {pg vcn pdc}
+    MNO1C nfet 8    1   1  {a0 vcn oc}
+    MNAR  nfet 2    2   1  {acl nbb gnd}
+    MNSD  nfet 4    0.5 1  {sd sd gnd}
+    MNUY  nfet 2    0.5 1  {pud sd gnd}
+    MPBB  pfet 8    2   1  {ibias ibias vin}
+    MPNB  pfet 4    2   1  {nbc ibias vin}
+    MPNBC pfet 4    1   1  {nbb vcp nbc}
+    MPCB  pfet 4    2   1  {vcn ibias vin}
+    MPCP  pfet 1    8   1  {vcp vcp vin}
+    MPINC pfet 4    1   1  {in vcp inc}
+    MPO   pfet 10   2   1  {pg pgate vin}
+    MPREP pfet 7.5  0.5 3  {iadapt pg vin}
+    MPIV  pfet 1    0.5 1  {nover over_enable vin}
+    MPUB  pfet 4    2   1  {nubc ibias vin}
+    MPUBC pfet 4    1   1  {nub vcp nubc}
+    MPSU  pfet 1    0.5 1  {gu under_enable nub}
+    MPU1  pfet 8    2   6  {yt ibias vin}
+    MPF   pfet 10   0.5 10 {out fd vin}
+    MPOB  pfet 2    2   1  {nobc ibias vin}
+    MPOBC pfet 2    1   1  {nob vcp nobc}
+    MPSO  pfet 1    0.5 1  {go over_enable nob}
+    MPH3  pfet 1    0.5 1  {a0 over_enable vin}
+    MPIU  pfet 1    0.5 1  {nunder under_enable vin}
+    MPU1C pfet 6    1   1  {y0 vcp yt}
+    MPYR  pfet 2    2   1  {ycl ibias vin}
+    MPFD  pfet 4    0.5 1  {fd fd vin}
+    MPPY  pfet 2    0.5 1  {pyc fd vin}
+    MPPYC pfet 2    0.5 1  {pdd vcp pyc}
+    MPO1  pfet 8    2   8  {ot ibias vin}
+    MPO1C pfet 6    1   1  {a0 vcp ot}
+    MPCR  pfet 8    2   6  {acl acl acr}
+    MPAR  pfet 1    0.5 1  {acr acr vin}
+    MPCL  pfet 4    2   1  {gnd acl a0}
+    MPH4  pfet 1    0.5 1  {acl over_enable vin}
+    MPAD  pfet 1    0.5 1  {a0 a0 vin}
+    MPSY  pfet 8    0.5 1  {syc a0 vin}
+    MPSYC pfet 8    0.5 1  {sd vcp syc}
+    MPUD  pfet 1    1   1  {pud pud vin}
+    MPUS  pfet 1    2   1  {pud ibias vin}
+    MPPU  pfet 8    1   1  {puc pud vin}
+    MPPUC pfet 8    1   1  {pg vcp puc}
+}
+
+# Interdigitated arrays: finger width and length, the net of every diffusion
+# contact from the left, then the gate net of every finger. Dummy pairs at
+# both ends are shorted to the rail.
+set arrays {
+    MNIO nfet 4   4 {gnd gnd gnd nc gnd in gnd nc gnd gnd gnd}
+                    {gnd gnd in in in in in in gnd gnd}
+    MPAI pfet 2.5 2 {vin vin vin pab vin inc vin pab vin vin vin}
+                    {vin vin pab pab pab pab pab pab vin vin}
+}
+
+# Resistor chains of res_high_po_0p35: segment length, segments in series,
+# nets at both ends. RU is RDU2 then RDU1, RO is RDO2 then RDO1, RP is RPG2
+# then RPG1.
+set chains {
+    RU 22.5 48 gu nub
+    RO 22.5 48 go nob
+    RP 22.5 24 pgate pab
+}
+
+# Capacitors on the top edge: side, top plate net, bottom plate net
+set capacitors {
+    CDU  27   sense gu
+    CDO  27   sense go
+    CC   22.4 in    pgate
+    CDVN 22.4 vcn   gnd
+    CDVP 22.4 vin   vcp
+    CDNB 16   nbb   gnd
+    CDPB 16   vin   ibias
+}
+set miller_side 70
+
+# Rows from the bottom edge. An nfet or resistor row has its gnd rail at the
+# bottom, a pfet row its vin rail at the top.
+set rows {
+    nfet {MNO1L MNO1 MNOB MNO1C MNSO MNIV MNAR MNSD MNUY MNSK}
+    pfet {MPCR MPAR MPCL MPH4 MPAD MPSY MPSYC MPUD MPPU MPPUC MPO1C MPH3 MPIV
+          MPSO MPOBC MPNBC MPUBC MPSU MPIU MPU1C MPFD MPPY MPPYC MPF}
+    nfet {MNU1 MNUB MNU1C MNSU MNIU MNH1 MNCR MNYR MNCL MNH2 MNYD MNFY MNFYC
+          MNPDD MNPDS MNPD MNPDC}
+    pfet {MPU1 MPBB MPO1 MPNB MPCB MPUB MPOB MPYR MPUS MPCP MPINC MPAI MPO MPREP}
+    nfet {MNNB MNCP MNCB MNAB MNBA MNBAL MNIO MNOC MNA}
+    resistor {RU RO RP}
+}
+
+set ports {vin gnd in pg out sense over_enable under_enable ibias iadapt}
+set probes {gu go y0 fd a0 sd pdd pud ycl acl}
+
+# Wide nets: track width, pin width
+set wide {out {1.5 0.8} pg {1.0 0.4}}
+set spine_width {vin 2.0 gnd 2.0 pg 1.5 out 3.0}
+set rail_net {nfet gnd pfet vin resistor gnd}
+
+# Collect every part with its kind, size and terminals
+set parts {}
+foreach {name kind w l nf nets} $transistors {
+    lassign $nets drain gate source
+    set contacts {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend contacts [expr {$k % 2 ? $drain : $source}]
+    }
+    dict set parts $name [list kind $kind w $w l $l nf $nf contacts $contacts \
+        gates [lrepeat $nf $gate]]
+}
+foreach {name kind w l contacts gates} $arrays {
+    dict set parts $name [list kind $kind w $w l $l nf [llength $gates] \
+        contacts $contacts gates $gates]
+}
+foreach {name l segments first last} $chains {
+    dict set parts $name [list kind resistor l $l nx $segments ends [list $first $last]]
+}
+
+# Ring extents from the origin of a generated part
+proc half_width {name} {
+    global parts
+    set part [dict get $parts $name]
+    if {[dict get $part kind] eq "resistor"} {
+        return [expr {[dict get $part nx] * 0.83 / 2.0 + 0.41}]
+    }
+    return [expr {[dict get $part nf] * ([dict get $part l] + 0.29) / 2.0 + 0.815}]
+}
+
+proc half_height {name} {
+    global parts
+    set part [dict get $parts $name]
+    switch [dict get $part kind] {
+        resistor {return [expr {[dict get $part l] / 2.0 + 2.73}]}
+        nfet {return [expr {[dict get $part w] / 2.0 + 0.955}]}
+        pfet {return [expr {[dict get $part w] / 2.0 + 0.98}]}
+    }
+}
+
+# Pins of a part as net and direction: nfet gates and resistor ends leave
+# upwards, nfet diffusions downwards, and a pfet the other way round
+proc pin_nets {name} {
+    global parts rail_net
+    set part [dict get $parts $name]
+    set kind [dict get $part kind]
+    if {$kind eq "resistor"} {
+        return [lmap net [dict get $part ends] {list $net up}]
+    }
+    set rail [dict get $rail_net $kind]
+    set diffusion [expr {$kind eq "nfet" ? "down" : "up"}]
+    set gate [expr {$kind eq "nfet" ? "up" : "down"}]
+    set pins {}
+    foreach net [lsort -unique [dict get $part contacts]] {
+        if {$net ne $rail} {lappend pins [list $net $diffusion]}
+    }
+    foreach net [lsort -unique [dict get $part gates]] {
+        lappend pins [list $net $gate]
+    }
+    return $pins
+}
+
+# Lay out the rows left to right
+set row_count [expr {[llength $rows] / 2}]
+set placed {}
+set right_edge 0.0
+set index 0
+foreach {kind names} $rows {
+    set x 1.0
+    set height 0.0
+    foreach name $names {
+        if {[dict exists $placed $name]} {error "$name placed twice"}
+        set half [half_width $name]
+        dict set placed $name [list row $index x [expr {$x + $half}]]
+        set x [expr {$x + 2.0 * $half + 0.3}]
+        set height [expr {max($height, 2.0 * [half_height $name])}]
+    }
+    dict set row_height $index $height
+    dict set row_kind $index $kind
+    set right_edge [expr {max($right_edge, $x)}]
+    incr index
+}
+foreach name [dict keys $parts] {
+    if {![dict exists $placed $name]} {error "$name is in no row"}
+}
+
+# Sort the pins into zones: zone r lies below row r, the top zone takes the
+# capacitors from above
+foreach zone [lsort -integer [concat [dict keys $row_height] $row_count]] {
+    dict set zone_nets $zone up {}
+    dict set zone_nets $zone down {}
+}
+proc add_zone_net {zone section net} {
+    global zone_nets
+    set nets [dict get $zone_nets $zone $section]
+    if {$net ni $nets} {
+        dict set zone_nets $zone $section [concat $nets [list $net]]
+    }
+}
+dict for {name place} $placed {
+    set row [dict get $place row]
+    foreach pin [pin_nets $name] {
+        lassign $pin net direction
+        set zone [expr {$direction eq "up" ? $row + 1 : $row}]
+        add_zone_net $zone $direction $net
+    }
+}
+foreach {name side top_net bottom_net} $capacitors {
+    add_zone_net $row_count down $top_net
+    add_zone_net $row_count down $bottom_net
+}
+
+proc track_width {net} {
+    global wide
+    if {[dict exists $wide $net]} {return [lindex [dict get $wide $net] 0]}
+    return 0.4
+}
+
+proc pin_width {net} {
+    global wide
+    if {[dict exists $wide $net]} {return [lindex [dict get $wide $net] 1]}
+    return 0.4
+}
+
+# Stack the zones and rows: tracks at 0.2 um spacing, the two sections of a
+# zone 1 um apart so that pins from above and below never meet
+set y 0.0
+set track_count {}
+foreach zone [lsort -integer [dict keys $zone_nets]] {
+    set start [expr {$y + 0.8}]
+    set y $start
+    foreach section {up down} {
+        foreach net [dict get $zone_nets $zone $section] {
+            set width [track_width $net]
+            set y [expr {$y + $width / 2.0}]
+            dict set track_y $zone $section $net $y
+            dict lappend track_count $net $zone
+            set y [expr {$y + $width / 2.0 + 0.2}]
+        }
+        if {$section eq "up"} {set y [expr {$y + 0.8}]}
+    }
+    set y [expr {max($y + 0.6, $start + 3.0)}]
+    dict set zone_span $zone [list [expr {$start - 0.8}] $y]
+    if {$zone < $row_count} {
+        dict set row_base $zone $y
+        set y [expr {$y + [dict get $row_height $zone]}]
+    }
+}
+set cell_top_of_zones $y
+
+# Nets that need a spine: rails, ports, wide nets and nets on several tracks
+set spine_nets {}
+dict for {net zones} $track_count {
+    if {[llength $zones] > 1 || $net in $ports || [dict exists $spine_width $net]} {
+        lappend spine_nets $net
+    }
+}
+foreach net {vin gnd} {
+    if {$net ni $spine_nets} {lappend spine_nets $net}
+}
+
+# Order the spines: narrow nets first, then vin, gnd, pg and out next to CM
+set spine_order {}
+foreach net [lsort $spine_nets] {
+    if {![dict exists $spine_width $net]} {lappend spine_order $net}
+}
+lappend spine_order vin gnd pg out
+set x [expr {$right_edge + 1.0}]
+foreach net $spine_order {
+    set width [expr {[dict exists $spine_width $net] ? [dict get $spine_width $net] : 0.4}]
+    set x [expr {$x + $width / 2.0}]
+    dict set spine_x $net $x
+    set x [expr {$x + $width / 2.0 + 0.4}]
+}
+set spine_right $x
+
+proc spine_half {net} {
+    global spine_width
+    if {[dict exists $spine_width $net]} {return [expr {[dict get $spine_width $net] / 2.0}]}
+    return 0.2
+}
+
+# Vias over a box, each with its landing metal
+proc via_box {via x1 y1 x2 y2} {
+    set layers {via1 {metal1 metal2 0.03} via2 {metal2 metal3 0.06} via3 {metal3 metal4 0.04}}
+    lassign [dict get $layers $via] lower upper margin
+    rect $lower [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+    rect $upper [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+    rect $via $x1 $y1 $x2 $y2
+}
+
+# Remember a pin and the span that its net covers on a track or spine
+set pins {}
+proc add_pin {net x y direction zone {layer metal3}} {
+    global pins
+    lappend pins [list $net $x $y $direction $zone $layer]
+}
+
+proc extend {net key value} {
+    global reach
+    if {[dict exists $reach $net $key]} {
+        lassign [dict get $reach $net $key] low high
+        dict set reach $net $key [list [expr {min($low, $value)}] [expr {max($high, $value)}]]
+    } else {
+        dict set reach $net $key [list $value $value]
+    }
+}
+set reach {}
+
+# Start the cell
+snap internal
+cellname create $top
+load $top
+set devices {}
+set nmos sky130_fd_pr__nfet_g5v0d10v5
+set pmos sky130_fd_pr__pfet_g5v0d10v5
+
+# Draw one transistor or array: rail contacts to the ring, other diffusion
+# nets on metal2 straps 0.6 um apart from the rail side, gates joined on
+# metal1 finger group by finger group
+proc draw_mos {name row} {
+    global parts rail_net
+    set part [dict get $parts $name]
+    set kind [dict get $part kind]
+    set w [dict get $part w]
+    set rail [dict get $rail_net $kind]
+    set contacts [dict get $part contacts]
+    set gates [dict get $part gates]
+
+    set rail_contacts {}
+    set others {}
+    set k 0
+    foreach net $contacts {
+        if {$net eq $rail} {
+            lappend rail_contacts $k
+        } elseif {$net ni $others} {
+            lappend others $net
+        }
+        incr k
+    }
+    if {[llength $rail_contacts]} {to_ring $name $rail_contacts}
+
+    set centre [gate_y $name]
+    set bottom [expr {$centre - $w / 2.0}]
+    set upper [expr {$centre + $w / 2.0}]
+    set level 0
+    foreach net $others {
+        set members [lsearch -all -exact $contacts $net]
+        if {[llength $others] == 1 && [track_width $net] > 0.4} {
+            set y $centre
+            set strap [expr {min($w - 1.0, 2.0)}]
+        } elseif {$kind eq "nfet"} {
+            set y [expr {$bottom + 0.1 + 0.6 * $level}]
+            set strap 0.4
+            if {$y > $upper - 0.14} {error "$name: no room for $net"}
+        } else {
+            set y [expr {$upper - 0.1 - 0.6 * $level}]
+            set strap 0.4
+            if {$y < $bottom + 0.1} {error "$name: no room for $net"}
+        }
+        foreach k $members {
+            set x [contact_x $name $k]
+            if {$strap > 0.4} {
+                via_box via1 [expr {$x - 0.13}] [expr {$y - $strap / 2.0 + 0.1}] \
+                    [expr {$x + 0.13}] [expr {$y + $strap / 2.0 - 0.1}]
+            } else {
+                via1 $x $y
+            }
+        }
+        if {[llength $members] > 1} {
+            wire metal2 $strap [contact_x $name [lindex $members 0]] $y \
+                [contact_x $name [lindex $members end]] $y
+        }
+        set direction [expr {$kind eq "nfet" ? "down" : "up"}]
+        set zone [expr {$kind eq "nfet" ? $row : $row + 1}]
+        set chosen [expr {[track_width $net] > 0.4 ? $members : [lrange $members 0 0]}]
+        foreach k $chosen {
+            add_pin $net [contact_x $name $k] $y $direction $zone
+        }
+        incr level
+    }
+
+    # Gate groups: runs of fingers on one net
+    set direction [expr {$kind eq "nfet" ? "up" : "down"}]
+    set zone [expr {$kind eq "nfet" ? $row + 1 : $row}]
+    set pad [pad_y $name]
+    set reach [expr {[field $name l] / 2.0 - 0.02}]
+    set via_y [expr {$kind eq "nfet" ? $pad + 0.3 : $pad - 0.3}]
+    set first 0
+    set count [llength $gates]
+    for {set j 1} {$j <= $count} {incr j} {
+        if {$j < $count && [lindex $gates $j] eq [lindex $gates $first]} continue
+        set last [expr {$j - 1}]
+        set net [lindex $gates $first]
+        rect metal1 [expr {[finger_x $name $first] - $reach}] [expr {$pad - 0.115}] \
+            [expr {[finger_x $name $last] + $reach}] [expr {$pad + 0.115}]
+        set x [finger_x $name $first]
+        wire metal1 0.32 $x $pad $x $via_y
+        via1 $x $via_y
+        add_pin $net $x $via_y $direction $zone
+        set first $j
+    }
+}
+
+# Draw a resistor chain: segments joined alternately at the top and bottom
+# heads, both ends at the top
+proc draw_chain {name row} {
+    global parts
+    set part [dict get $parts $name]
+    set segments [dict get $part nx]
+    set l [dict get $part l]
+    set x0 [field $name x]
+    set y0 [field $name y]
+    set head [expr {$l / 2.0 + 1.0}]
+    set pitch 0.83
+    for {set j 0} {$j < $segments - 1} {incr j} {
+        set left [expr {$x0 + ($j - ($segments - 1) / 2.0) * $pitch}]
+        set y [expr {$j % 2 ? $y0 + $head : $y0 - $head}]
+        rect metal1 [expr {$left - 0.125}] [expr {$y - 0.25}] \
+            [expr {$left + $pitch + 0.125}] [expr {$y + 0.25}]
+    }
+    lassign [dict get $part ends] first last
+    set y [expr {$y0 + $head + 0.5}]
+    foreach net [list $first $last] j [list 0 [expr {$segments - 1}]] {
+        set x [expr {$x0 + ($j - ($segments - 1) / 2.0) * $pitch}]
+        via1 $x $y
+        add_pin $net $x $y up [expr {$row + 1}]
+    }
+}
+
+# Place and draw the rows
+set nring {topc 1 botc 0 viagb 100}
+set pring {topc 0 botc 1 viagt 100}
+dict for {name place} $placed {
+    set row [dict get $place row]
+    set x [dict get $place x]
+    set part [dict get $parts $name]
+    set base [dict get $row_base $row]
+    set half [half_height $name]
+    switch [dict get $part kind] {
+        nfet {
+            device $name $nmos $x [expr {$base + $half}] w [dict get $part w] \
+                l [dict get $part l] nf [dict get $part nf] {*}$nring
+            draw_mos $name $row
+        }
+        pfet {
+            set ceiling [expr {$base + [dict get $row_height $row]}]
+            device $name $pmos $x [expr {$ceiling - $half}] w [dict get $part w] \
+                l [dict get $part l] nf [dict get $part nf] {*}$pring
+            draw_mos $name $row
+        }
+        resistor {
+            device $name sky130_fd_pr__res_high_po_0p35 $x [expr {$base + $half}] \
+                l [dict get $part l] nx [dict get $part nx] viagb 100
+            draw_chain $name $row
+        }
+    }
+}
+
+# Draw the rails and join them to their spines
+dict for {row kind} $row_kind {
+    set net [dict get $rail_net $kind]
+    if {$kind eq "pfet"} {
+        set edge [expr {[dict get $row_base $row] + [dict get $row_height $row]}]
+        set y1 [expr {$edge - 0.4}]
+        set y2 [expr {$edge + 1.1}]
+    } else {
+        set edge [dict get $row_base $row]
+        set y1 [expr {$edge - 1.1}]
+        set y2 [expr {$edge + 0.4}]
+    }
+    set x [dict get $spine_x $net]
+    set half [spine_half $net]
+    rect metal1 0.6 $y1 [expr {$x + $half}] $y2
+
+    # Keep the rail's vias inside the row, clear of the tracks that pass
+    set inner [expr {$kind eq "pfet" ? $edge - 0.2 : $edge + 0.2}]
+    foreach via {via1 via2} size {0.13 0.14} {
+        via_box $via [expr {$x - $half + 0.1}] [expr {$inner - $size}] \
+            [expr {$x + $half - 0.1}] [expr {$inner + $size}]
+    }
+    extend $net spine $y1
+    extend $net spine $y2
+}
+
+# Place the top row of capacitors and run their plates down to the top zone
+set cap_y [expr {$cell_top_of_zones + 1.0}]
+set x 1.0
+foreach {name side top_net bottom_net} $capacitors {
+    set origin_x [expr {$x + $side / 2.0 + 0.93}]
+    set origin_y [expr {$cap_y + $side / 2.0 + 0.2}]
+    device $name sky130_fd_pr__cap_mim_m3_1 $origin_x $origin_y w $side l $side \
+        wmax $side lmax $side
+    set plate_x [expr {$origin_x - 0.73}]
+    set strap_x [expr {$origin_x + $side / 2.0 + 0.67}]
+    set plate_y [expr {$origin_y - $side / 2.0 + 0.195}]
+    set strap_y [expr {$origin_y - $side / 2.0 - 0.14}]
+    add_pin $top_net $plate_x [expr {$plate_y + 1.0}] down $row_count metal4
+    add_pin $bottom_net $strap_x [expr {$strap_y + 1.0}] down $row_count metal4
+    set x [expr {$x + $side + 1.93 + 1.5}]
+}
+set cap_top [expr {$cap_y + 27.4}]
+
+# Draw the pins down or up to their tracks
+foreach pin $pins {
+    lassign $pin net x y direction zone layer
+    set section $direction
+    set track [dict get $track_y $zone $section $net]
+    set width [pin_width $net]
+    if {$layer eq "metal4"} {
+        wire metal4 0.48 $x $y $x $track
+        square metal3 $x $track 0.25
+        via3 $x $track
+    } else {
+        via2 $x $y
+        wire metal3 $width $x $y $x $track
+    }
+    via2 $x $track
+    extend $net [list $zone $section] $x
+}
+
+# Draw the tracks and their spine ends
+dict for {zone sections} $track_y {
+    dict for {section nets} $sections {
+        dict for {net y} $nets {
+            lassign [dict get $reach $net [list $zone $section]] x1 x2
+            if {$net in $spine_nets} {
+                set spine [dict get $spine_x $net]
+                set x1 [expr {min($x1, $spine)}]
+                set x2 [expr {max($x2, $spine)}]
+                set half [spine_half $net]
+                set track_half [expr {[track_width $net] / 2.0}]
+                via_box via2 [expr {$spine - $half + 0.06}] [expr {$y - $track_half + 0.06}] \
+                    [expr {$spine + $half - 0.06}] [expr {$y + $track_half - 0.06}]
+                extend $net spine $y
+            }
+            wire metal2 [track_width $net] $x1 $y $x2 $y
+        }
+    }
+}
+
+# Place the Miller capacitor at the right edge: its bottom plate joins the
+# out spine on metal3, its top plate reaches the pg spine on metal4
+set cm_x [expr {$spine_right + 1.0 + $miller_side / 2.0 + 0.93}]
+set cm_y [expr {$miller_side / 2.0 + 1.0}]
+device CM sky130_fd_pr__cap_mim_m3_1 $cm_x $cm_y w $miller_side l $miller_side \
+    wmax $miller_side lmax $miller_side
+set out_x [dict get $spine_x out]
+rect metal3 [expr {$out_x - 1.5}] [expr {$cm_y - $miller_side / 2.0}] \
+    [expr {$cm_x - $miller_side / 2.0 - 0.8}] [expr {$cm_y + $miller_side / 2.0}]
+extend out spine [expr {$cm_y - $miller_side / 2.0}]
+extend out spine [expr {$cm_y + $miller_side / 2.0}]
+set pg_x [dict get $spine_x pg]
+set band_top [expr {$cm_y + $miller_side / 2.0 - 1.0}]
+set band_bottom [expr {$band_top - 8.0}]
+rect metal4 [expr {$pg_x - 0.75}] $band_bottom [expr {$cm_x - $miller_side / 2.0}] $band_top
+via_box via3 [expr {$pg_x - 0.6}] [expr {$band_bottom + 0.1}] [expr {$pg_x + 0.6}] [expr {$band_top - 0.1}]
+extend pg spine $band_bottom
+extend pg spine $band_top
+
+# Draw the spines
+foreach net $spine_order {
+    lassign [dict get $reach $net spine] y1 y2
+    set x [dict get $spine_x $net]
+    set half [spine_half $net]
+    rect metal3 [expr {$x - $half}] [expr {$y1 - 0.3}] [expr {$x + $half}] [expr {$y2 + 0.3}]
+}
+
+# Label ports and probed nets on their spines, or on their one track
+foreach net [concat $ports $probes] {
+    set port [expr {$net in $ports}]
+    if {$net in $spine_nets} {
+        lassign [dict get $reach $net spine] y1 y2
+        net_label $net metal3 [dict get $spine_x $net] [expr {($y1 + $y2) / 2.0}] $port
+    } else {
+        set zone [lindex [dict get $track_count $net] 0]
+        foreach section {up down} {
+            if {[dict exists $track_y $zone $section $net]} {
+                lassign [dict get $reach $net [list $zone $section]] x1 x2
+                net_label $net metal2 [expr {($x1 + $x2) / 2.0}] [dict get $track_y $zone $section $net] $port
+            }
+        }
+    }
+}
+
+# Check and write the cell
+select top cell
+set bounds [lmap value [box values] {expr {$value / 200.0}}]
+drc check
+drc catchup
+puts "ldo_buffer: [llength [dict keys $devices]] generated parts, [llength $spine_order] spines,\
+    [format %.1f [expr {[lindex $bounds 2] - [lindex $bounds 0]}]] x\
+    [format %.1f [expr {[lindex $bounds 3] - [lindex $bounds 1]}]] um, DRC count [drc list count total]"
+file mkdir [file dirname $output]
+gds write $output
+puts "ldo_buffer: wrote $output"
+quit -noprompt
