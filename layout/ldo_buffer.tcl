@@ -100,15 +100,12 @@ set chains {
     RP 22.5 24 pgate pab
 }
 
-# Capacitors on the top edge: side, top plate net, bottom plate net
+# Capacitors above CM, row by row from the bottom: side, top plate net,
+# bottom plate net
 set capacitors {
-    CDU  27   sense gu
-    CDO  27   sense go
-    CC   22.4 in    pgate
-    CDVN 22.4 vcn   gnd
-    CDVP 22.4 vin   vcp
-    CDNB 16   nbb   gnd
-    CDPB 16   vin   ibias
+    {CDU 27 sense gu  CDO 27 sense go}
+    {CC 22.4 in pgate  CDVN 22.4 vcn gnd  CDNB 16 nbb gnd}
+    {CDVP 22.4 vin vcp  CDPB 16 vin ibias}
 }
 set miller_side 70
 
@@ -116,12 +113,12 @@ set miller_side 70
 # bottom, a pfet row its vin rail at the top.
 set rows {
     nfet {MNO1L MNO1 MNOB MNO1C MNSO MNIV MNAR MNSD MNUY MNSK}
-    pfet {MPCR MPAR MPCL MPH4 MPAD MPSY MPSYC MPUD MPPU MPPUC MPO1C MPH3 MPIV
-          MPSO MPOBC MPNBC MPUBC MPSU MPIU MPU1C MPFD MPPY MPPYC MPF}
+    pfet {MPCR MPAR MPCL MPH4 MPAD MPSY MPSYC MPUD MPO1C MPH3 MPIV MPSO MPOBC
+          MPNBC MPUBC MPSU MPIU MPU1C MPFD MPPY MPPYC MPPU MPPUC MPF}
     nfet {MNU1 MNUB MNU1C MNSU MNIU MNH1 MNCR MNYR MNCL MNH2 MNYD MNFY MNFYC
           MNPDD MNPDS MNPD MNPDC}
     pfet {MPU1 MPBB MPO1 MPNB MPCB MPUB MPOB MPYR MPUS MPCP MPINC MPAI MPO MPREP}
-    nfet {MNNB MNCP MNCB MNAB MNBA MNBAL MNIO MNOC MNA}
+    nfet {MNNB MNCP MNCB MNAB MNBA MNBAL MNA MNIO MNOC}
     resistor {RU RO RP}
 }
 
@@ -172,26 +169,70 @@ proc half_height {name} {
     }
 }
 
-# Pins of a part as net and direction: nfet gates and resistor ends leave
-# upwards, nfet diffusions downwards, and a pfet the other way round
-proc pin_nets {name} {
+proc track_width {net} {
+    global wide
+    if {[dict exists $wide $net]} {return [lindex [dict get $wide $net] 0]}
+    return 0.4
+}
+
+proc pin_width {net} {
+    global wide
+    if {[dict exists $wide $net]} {return [lindex [dict get $wide $net] 1]}
+    return 0.4
+}
+
+# Terminals of a part: each diffusion net off the rail with its contacts and
+# the contacts that carry its pins (all of them for a wide net), each run of
+# fingers on one gate net, and the two ends of a resistor chain
+proc terminals {name} {
     global parts rail_net
     set part [dict get $parts $name]
     set kind [dict get $part kind]
     if {$kind eq "resistor"} {
-        return [lmap net [dict get $part ends] {list $net up}]
+        lassign [dict get $part ends] first last
+        set last_index [expr {[dict get $part nx] - 1}]
+        return [list [list end $first 0 0] [list end $last $last_index $last_index]]
     }
     set rail [dict get $rail_net $kind]
-    set diffusion [expr {$kind eq "nfet" ? "down" : "up"}]
-    set gate [expr {$kind eq "nfet" ? "up" : "down"}]
-    set pins {}
-    foreach net [lsort -unique [dict get $part contacts]] {
-        if {$net ne $rail} {lappend pins [list $net $diffusion]}
+    set contacts [dict get $part contacts]
+    set others {}
+    foreach net $contacts {
+        if {$net ne $rail && $net ni $others} {lappend others $net}
     }
-    foreach net [lsort -unique [dict get $part gates]] {
-        lappend pins [list $net $gate]
+    set result {}
+    foreach net $others {
+        set members [lsearch -all -exact $contacts $net]
+        set pins [expr {[track_width $net] > 0.4 ? $members : [lrange $members 0 0]}]
+        lappend result [list diffusion $net $members $pins]
     }
-    return $pins
+    set gates [dict get $part gates]
+    set first 0
+    for {set j 1} {$j <= [llength $gates]} {incr j} {
+        if {$j < [llength $gates] && [lindex $gates $j] eq [lindex $gates $first]} continue
+        lappend result [list gate [lindex $gates $first] [list $first [expr {$j - 1}]] $first]
+        set first $j
+    }
+    return $result
+}
+
+# Pin direction and position along the row: nfet gates and resistor ends
+# leave upwards, nfet diffusions downwards, and a pfet the other way round
+proc pin_direction {kind type} {
+    if {$kind eq "pfet"} {
+        return [expr {$type eq "gate" ? "down" : "up"}]
+    }
+    return [expr {$type eq "diffusion" ? "down" : "up"}]
+}
+
+proc pin_x {name x type index} {
+    global parts
+    set part [dict get $parts $name]
+    if {$type eq "end"} {
+        return [expr {$x + ($index - ([dict get $part nx] - 1) / 2.0) * 0.83}]
+    }
+    set pitch [expr {[dict get $part l] + 0.29}]
+    set x [expr {$x + ($index - [dict get $part nf] / 2.0) * $pitch}]
+    return [expr {$type eq "gate" ? $x + $pitch / 2.0 : $x}]
 }
 
 # Lay out the rows left to right
@@ -218,79 +259,131 @@ foreach name [dict keys $parts] {
     if {![dict exists $placed $name]} {error "$name is in no row"}
 }
 
-# Sort the pins into zones: zone r lies below row r, the top zone takes the
-# capacitors from above
+# Sort the pins into zones: zone r lies below row r
 foreach zone [lsort -integer [concat [dict keys $row_height] $row_count]] {
-    dict set zone_nets $zone up {}
-    dict set zone_nets $zone down {}
-}
-proc add_zone_net {zone section net} {
-    global zone_nets
-    set nets [dict get $zone_nets $zone $section]
-    if {$net ni $nets} {
-        dict set zone_nets $zone $section [concat $nets [list $net]]
-    }
+    dict set zone_pins $zone up {}
+    dict set zone_pins $zone down {}
 }
 dict for {name place} $placed {
     set row [dict get $place row]
-    foreach pin [pin_nets $name] {
-        lassign $pin net direction
+    set kind [dict get $parts $name kind]
+    foreach terminal [terminals $name] {
+        lassign $terminal type net members pins
+        set direction [pin_direction $kind $type]
         set zone [expr {$direction eq "up" ? $row + 1 : $row}]
-        add_zone_net $zone $direction $net
+        set list [dict get $zone_pins $zone $direction]
+        foreach index $pins {
+            lappend list [list $net [pin_x $name [dict get $place x] $type $index]]
+        }
+        dict set zone_pins $zone $direction $list
     }
 }
-foreach {name side top_net bottom_net} $capacitors {
-    add_zone_net $row_count down $top_net
-    add_zone_net $row_count down $bottom_net
+
+# A net with pins from both sides of a zone takes one shared track between
+# the two sections. A shared track must lie above any other shared track whose
+# upward pin comes within 0.75 um of its own downward pin, so the shared
+# tracks are put in that order; a net caught in a loop of such orders gets
+# a track in each section instead.
+proc order_shared {up down} {
+    set shared {}
+    foreach pin $up {
+        set net [lindex $pin 0]
+        if {$net ni $shared && [lsearch -exact -index 0 $down $net] >= 0} {lappend shared $net}
+    }
+    set below {}
+    foreach net $shared {dict set below $net {}}
+    foreach upper $up {
+        lassign $upper low x_low
+        if {$low ni $shared} continue
+        foreach lower $down {
+            lassign $lower high x_high
+            if {$high eq $low || $high ni $shared || abs($x_low - $x_high) >= 0.75} continue
+            if {$low ni [dict get $below $high]} {dict lappend below $high $low}
+        }
+    }
+    set order {}
+    set left $shared
+    while {[llength $left]} {
+        set ready {}
+        foreach net $left {
+            set waiting 0
+            foreach other [dict get $below $net] {
+                if {$other in $left} {set waiting 1}
+            }
+            if {!$waiting} {lappend ready $net}
+        }
+        if {![llength $ready]} {
+            set left [lrange $left 1 end]
+            continue
+        }
+        foreach net $ready {
+            lappend order $net
+            set left [lsearch -all -inline -not -exact $left $net]
+        }
+    }
+    return $order
 }
 
-proc track_width {net} {
-    global wide
-    if {[dict exists $wide $net]} {return [lindex [dict get $wide $net] 0]}
-    return 0.4
-}
-
-proc pin_width {net} {
-    global wide
-    if {[dict exists $wide $net]} {return [lindex [dict get $wide $net] 1]}
-    return 0.4
-}
-
-# Stack the zones and rows: tracks at 0.2 um spacing, the two sections of a
-# zone 1 um apart so that pins from above and below never meet
+# Stack the zones and rows: tracks at 0.2 um spacing, shared ones at 0.4 um,
+# the sections of a zone 1 um apart so that pins from above and below never
+# meet
 set y 0.0
 set track_count {}
-foreach zone [lsort -integer [dict keys $zone_nets]] {
+foreach zone [lsort -integer [dict keys $zone_pins]] {
+    set up [dict get $zone_pins $zone up]
+    set down [dict get $zone_pins $zone down]
+    set shared [order_shared $up $down]
     set start [expr {$y + 0.8}]
     set y $start
-    foreach section {up down} {
-        foreach net [dict get $zone_nets $zone $section] {
+    foreach section {up shared down} {
+        set nets {}
+        if {$section eq "shared"} {
+            set nets $shared
+        } else {
+            foreach pin [dict get $zone_pins $zone $section] {
+                set net [lindex $pin 0]
+                if {$net ni $nets && $net ni $shared} {lappend nets $net}
+            }
+        }
+        set gap [expr {$section eq "shared" ? 0.4 : 0.2}]
+        foreach net $nets {
             set width [track_width $net]
             set y [expr {$y + $width / 2.0}]
-            dict set track_y $zone $section $net $y
+            if {$section eq "shared"} {
+                dict set track_y $zone up $net $y
+                dict set track_y $zone down $net $y
+            } else {
+                dict set track_y $zone $section $net $y
+            }
             dict lappend track_count $net $zone
-            set y [expr {$y + $width / 2.0 + 0.2}]
+            set y [expr {$y + $width / 2.0 + $gap}]
         }
-        if {$section eq "up"} {set y [expr {$y + 0.8}]}
+        if {[llength $nets] && $section ne "down"} {set y [expr {$y + 0.8}]}
     }
     set y [expr {max($y + 0.6, $start + 3.0)}]
-    dict set zone_span $zone [list [expr {$start - 0.8}] $y]
     if {$zone < $row_count} {
         dict set row_base $zone $y
         set y [expr {$y + [dict get $row_height $zone]}]
     }
 }
-set cell_top_of_zones $y
 
-# Nets that need a spine: rails, ports, wide nets and nets on several tracks
-set spine_nets {}
-dict for {net zones} $track_count {
-    if {[llength $zones] > 1 || $net in $ports || [dict exists $spine_width $net]} {
-        lappend spine_nets $net
+# Nets that need a spine: rails, ports, capacitor plates, wide nets and
+# nets on several tracks
+set spine_nets {vin gnd}
+foreach net $ports {
+    if {$net ni $spine_nets} {lappend spine_nets $net}
+}
+foreach row $capacitors {
+    foreach {name side top_net bottom_net} $row {
+        foreach net [list $top_net $bottom_net] {
+            if {$net ni $spine_nets} {lappend spine_nets $net}
+        }
     }
 }
-foreach net {vin gnd} {
-    if {$net ni $spine_nets} {lappend spine_nets $net}
+dict for {net zones} $track_count {
+    if {([llength $zones] > 1 || [dict exists $spine_width $net]) && $net ni $spine_nets} {
+        lappend spine_nets $net
+    }
 }
 
 # Order the spines: narrow nets first, then vin, gnd, pg and out next to CM
@@ -325,9 +418,9 @@ proc via_box {via x1 y1 x2 y2} {
 
 # Remember a pin and the span that its net covers on a track or spine
 set pins {}
-proc add_pin {net x y direction zone {layer metal3}} {
+proc add_pin {net x y direction zone} {
     global pins
-    lappend pins [list $net $x $y $direction $zone $layer]
+    lappend pins [list $net $x $y $direction $zone]
 }
 
 proc extend {net key value} {
@@ -359,28 +452,37 @@ proc draw_mos {name row} {
     set w [dict get $part w]
     set rail [dict get $rail_net $kind]
     set contacts [dict get $part contacts]
-    set gates [dict get $part gates]
 
-    set rail_contacts {}
-    set others {}
-    set k 0
-    foreach net $contacts {
-        if {$net eq $rail} {
-            lappend rail_contacts $k
-        } elseif {$net ni $others} {
-            lappend others $net
-        }
-        incr k
-    }
+    set rail_contacts [lsearch -all -exact $contacts $rail]
     if {[llength $rail_contacts]} {to_ring $name $rail_contacts}
 
     set centre [gate_y $name]
     set bottom [expr {$centre - $w / 2.0}]
     set upper [expr {$centre + $w / 2.0}]
+    set pad [pad_y $name]
+    set reach [expr {[field $name l] / 2.0 - 0.02}]
     set level 0
-    foreach net $others {
-        set members [lsearch -all -exact $contacts $net]
-        if {[llength $others] == 1 && [track_width $net] > 0.4} {
+    set diffusions [llength [lsearch -all -exact -index 0 [terminals $name] diffusion]]
+    foreach terminal [terminals $name] {
+        lassign $terminal type net members pins
+        set direction [pin_direction $kind $type]
+        set zone [expr {$direction eq "up" ? $row + 1 : $row}]
+
+        # Gate group: one strap over the finger pads, a pin off the first
+        if {$type eq "gate"} {
+            lassign $members first last
+            rect metal1 [expr {[finger_x $name $first] - $reach}] [expr {$pad - 0.115}] \
+                [expr {[finger_x $name $last] + $reach}] [expr {$pad + 0.115}]
+            set x [finger_x $name $first]
+            set y [expr {$kind eq "nfet" ? $pad + 0.3 : $pad - 0.3}]
+            wire metal1 0.32 $x $pad $x $y
+            via1 $x $y
+            add_pin $net $x $y $direction $zone
+            continue
+        }
+
+        # Diffusion net: a wide net alone on its device gets a wide strap
+        if {$diffusions == 1 && [track_width $net] > 0.4} {
             set y $centre
             set strap [expr {min($w - 1.0, 2.0)}]
         } elseif {$kind eq "nfet"} {
@@ -405,34 +507,10 @@ proc draw_mos {name row} {
             wire metal2 $strap [contact_x $name [lindex $members 0]] $y \
                 [contact_x $name [lindex $members end]] $y
         }
-        set direction [expr {$kind eq "nfet" ? "down" : "up"}]
-        set zone [expr {$kind eq "nfet" ? $row : $row + 1}]
-        set chosen [expr {[track_width $net] > 0.4 ? $members : [lrange $members 0 0]}]
-        foreach k $chosen {
+        foreach k $pins {
             add_pin $net [contact_x $name $k] $y $direction $zone
         }
         incr level
-    }
-
-    # Gate groups: runs of fingers on one net
-    set direction [expr {$kind eq "nfet" ? "up" : "down"}]
-    set zone [expr {$kind eq "nfet" ? $row + 1 : $row}]
-    set pad [pad_y $name]
-    set reach [expr {[field $name l] / 2.0 - 0.02}]
-    set via_y [expr {$kind eq "nfet" ? $pad + 0.3 : $pad - 0.3}]
-    set first 0
-    set count [llength $gates]
-    for {set j 1} {$j <= $count} {incr j} {
-        if {$j < $count && [lindex $gates $j] eq [lindex $gates $first]} continue
-        set last [expr {$j - 1}]
-        set net [lindex $gates $first]
-        rect metal1 [expr {[finger_x $name $first] - $reach}] [expr {$pad - 0.115}] \
-            [expr {[finger_x $name $last] + $reach}] [expr {$pad + 0.115}]
-        set x [finger_x $name $first]
-        wire metal1 0.32 $x $pad $x $via_y
-        via1 $x $via_y
-        add_pin $net $x $via_y $direction $zone
-        set first $j
     }
 }
 
@@ -440,23 +518,20 @@ proc draw_mos {name row} {
 # heads, both ends at the top
 proc draw_chain {name row} {
     global parts
-    set part [dict get $parts $name]
-    set segments [dict get $part nx]
-    set l [dict get $part l]
+    set segments [dict get $parts $name nx]
     set x0 [field $name x]
     set y0 [field $name y]
-    set head [expr {$l / 2.0 + 1.0}]
-    set pitch 0.83
+    set head [expr {[dict get $parts $name l] / 2.0 + 1.0}]
     for {set j 0} {$j < $segments - 1} {incr j} {
-        set left [expr {$x0 + ($j - ($segments - 1) / 2.0) * $pitch}]
+        set left [pin_x $name $x0 end $j]
         set y [expr {$j % 2 ? $y0 + $head : $y0 - $head}]
         rect metal1 [expr {$left - 0.125}] [expr {$y - 0.25}] \
-            [expr {$left + $pitch + 0.125}] [expr {$y + 0.25}]
+            [expr {$left + 0.955}] [expr {$y + 0.25}]
     }
-    lassign [dict get $part ends] first last
-    set y [expr {$y0 + $head + 0.5}]
-    foreach net [list $first $last] j [list 0 [expr {$segments - 1}]] {
-        set x [expr {$x0 + ($j - ($segments - 1) / 2.0) * $pitch}]
+    foreach terminal [terminals $name] {
+        lassign $terminal type net index
+        set x [pin_x $name $x0 end $index]
+        set y [expr {$y0 + $head + 0.5}]
         via1 $x $y
         add_pin $net $x $y up [expr {$row + 1}]
     }
@@ -517,40 +592,25 @@ dict for {row kind} $row_kind {
     extend $net spine $y2
 }
 
-# Place the top row of capacitors and run their plates down to the top zone
-set cap_y [expr {$cell_top_of_zones + 1.0}]
-set x 1.0
-foreach {name side top_net bottom_net} $capacitors {
-    set origin_x [expr {$x + $side / 2.0 + 0.93}]
-    set origin_y [expr {$cap_y + $side / 2.0 + 0.2}]
-    device $name sky130_fd_pr__cap_mim_m3_1 $origin_x $origin_y w $side l $side \
-        wmax $side lmax $side
-    set plate_x [expr {$origin_x - 0.73}]
-    set strap_x [expr {$origin_x + $side / 2.0 + 0.67}]
-    set plate_y [expr {$origin_y - $side / 2.0 + 0.195}]
-    set strap_y [expr {$origin_y - $side / 2.0 - 0.14}]
-    add_pin $top_net $plate_x [expr {$plate_y + 1.0}] down $row_count metal4
-    add_pin $bottom_net $strap_x [expr {$strap_y + 1.0}] down $row_count metal4
-    set x [expr {$x + $side + 1.93 + 1.5}]
-}
-set cap_top [expr {$cap_y + 27.4}]
-
 # Draw the pins down or up to their tracks
+set ends {}
 foreach pin $pins {
-    lassign $pin net x y direction zone layer
-    set section $direction
-    set track [dict get $track_y $zone $section $net]
+    lassign $pin net x y direction zone
+    set track [dict get $track_y $zone $direction $net]
     set width [pin_width $net]
-    if {$layer eq "metal4"} {
-        wire metal4 0.48 $x $y $x $track
-        square metal3 $x $track 0.25
-        via3 $x $track
-    } else {
-        via2 $x $y
-        wire metal3 $width $x $y $x $track
-    }
+    via2 $x $y
+    wire metal3 $width $x $y $x $track
     via2 $x $track
-    extend $net [list $zone $section] $x
+    extend $net [list $zone $direction] $x
+
+    # Join the ends of one net that meet on a shared track from both sides
+    foreach end $ends {
+        lassign $end other other_x other_track
+        if {$other eq $net && $other_track == $track && abs($other_x - $x) < 1.0} {
+            wire metal3 0.4 $other_x $track $x $track
+        }
+    }
+    lappend ends [list $net $x $track]
 }
 
 # Draw the tracks and their spine ends
@@ -592,26 +652,61 @@ via_box via3 [expr {$pg_x - 0.6}] [expr {$band_bottom + 0.1}] [expr {$pg_x + 0.6
 extend pg spine $band_bottom
 extend pg spine $band_top
 
+# Stack the other capacitors above CM. Each plate runs down on metal4 to its
+# own level under the row, then left to its spine, the leftmost plate on the
+# highest level so that no run crosses another plate's drop.
+set y [expr {$cm_y + $miller_side / 2.0 + 0.2}]
+foreach row $capacitors {
+    set levels [expr {[llength $row] / 2}]
+    set y [expr {$y + 1.0 + $levels * 1.0}]
+    set x [expr {$spine_right + 1.0}]
+    set level 0
+    set height 0.0
+    foreach {name side top_net bottom_net} $row {
+        set origin_x [expr {$x + $side / 2.0 + 0.93}]
+        set origin_y [expr {$y + $side / 2.0 + 0.2}]
+        device $name sky130_fd_pr__cap_mim_m3_1 $origin_x $origin_y w $side l $side \
+            wmax $side lmax $side
+        set plate_x [expr {$origin_x - 0.73}]
+        set strap_x [expr {$origin_x + $side / 2.0 + 0.67}]
+        set plate_y [expr {$origin_y - $side / 2.0 + 1.2}]
+        foreach net [list $top_net $bottom_net] from [list $plate_x $strap_x] {
+            set run [expr {$y - 1.0 - $level}]
+            set to [dict get $spine_x $net]
+            wire metal4 0.5 $from $plate_y $from $run
+            wire metal4 0.5 $to $run $from $run
+            via3 $to $run
+            extend $net spine $run
+            incr level
+        }
+        set x [expr {$x + $side + 1.93 + 1.5}]
+        set height [expr {max($height, $side + 0.4)}]
+    }
+    set y [expr {$y + $height}]
+}
+
 # Draw the spines
 foreach net $spine_order {
     lassign [dict get $reach $net spine] y1 y2
     set x [dict get $spine_x $net]
     set half [spine_half $net]
-    rect metal3 [expr {$x - $half}] [expr {$y1 - 0.3}] [expr {$x + $half}] [expr {$y2 + 0.3}]
+    rect metal3 [expr {$x - $half}] [expr {$y1 - 0.3}] [expr {$x + $half}] [expr {$y2 + 0.8}]
 }
 
-# Label ports and probed nets on their spines, or on their one track
+# Label ports and probed nets on their spines, or on their one track,
+# clear of the vias
 foreach net [concat $ports $probes] {
     set port [expr {$net in $ports}]
     if {$net in $spine_nets} {
         lassign [dict get $reach $net spine] y1 y2
-        net_label $net metal3 [dict get $spine_x $net] [expr {($y1 + $y2) / 2.0}] $port
+        net_label $net metal3 [dict get $spine_x $net] [expr {$y2 + 0.6}] $port
     } else {
         set zone [lindex [dict get $track_count $net] 0]
         foreach section {up down} {
             if {[dict exists $track_y $zone $section $net]} {
                 lassign [dict get $reach $net [list $zone $section]] x1 x2
-                net_label $net metal2 [expr {($x1 + $x2) / 2.0}] [dict get $track_y $zone $section $net] $port
+                net_label $net metal2 [expr {$x1 + 0.4}] [dict get $track_y $zone $section $net] $port
+                break
             }
         }
     }
