@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {finger counts (nf) are those of the drawn cell, same W and L as one wide device} -300 -460 0 0 0.2 0.2 {}
+T {finger counts (nf) are those of the drawn cell at the same W and L; devices of 20 um or more keep fingers of at least 20 um, in the model bin of one wide device} -300 -460 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=vin}
 C {iopin.sym} -300 -380 0 0 {name=p2 lab=gnd}
 C {ipin.sym} -300 -360 0 0 {name=p3 lab=in}
@@ -75,19 +75,19 @@ C {lab_pin.sym} 1220 230 0 1 {name=l47 lab=gnd}
 C {lab_pin.sym} 1180 200 0 0 {name=l48 lab=iadapt}
 C {lab_pin.sym} 1220 200 0 1 {name=l49 lab=gnd}
 T {replica current over 50} 1270 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 200 0 0 {name=MNBAL L=2 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 200 0 0 {name=MNBAL L=2 W=48 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 1 {name=l50 lab=pab}
 C {lab_pin.sym} 1620 230 0 1 {name=l51 lab=abx}
 C {lab_pin.sym} 1580 200 0 0 {name=l52 lab=nbb}
 C {lab_pin.sym} 1620 200 0 1 {name=l53 lab=gnd}
 T {limits the adaptive share to about 12 uA when the pass saturates} 1670 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 200 0 0 {name=MPAB L=2 W=10 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 200 0 0 {name=MPAB L=2 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 170 0 1 {name=l54 lab=vin}
 C {lab_pin.sym} 2020 230 0 1 {name=l55 lab=pab}
 C {lab_pin.sym} 1980 200 0 0 {name=l56 lab=pab}
 C {lab_pin.sym} 2020 200 0 1 {name=l57 lab=vin}
 T {core bias diode, W/L 5 as MPO} 2070 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=MPIN L=2 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=MPIN L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l58 lab=vin}
 C {lab_pin.sym} 20 430 0 1 {name=l59 lab=inc}
 C {lab_pin.sym} -20 400 0 0 {name=l60 lab=pab}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 1620 630 0 1 {name=l93 lab=iadapt}
 C {lab_pin.sym} 1580 600 0 0 {name=l94 lab=pg}
 C {lab_pin.sym} 1620 600 0 1 {name=l95 lab=vin}
 T {1/200 of the pass device} 1670 575 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 600 0 0 {name=MNA L=1 W=40 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 600 0 0 {name=MNA L=1 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l96 lab=iadapt}
 C {lab_pin.sym} 2020 630 0 1 {name=l97 lab=gnd}
 C {lab_pin.sym} 1980 600 0 0 {name=l98 lab=iadapt}
@@ -225,13 +225,13 @@ C {lab_pin.sym} 420 1230 0 1 {name=l141 lab=gu}
 C {lab_pin.sym} 380 1200 0 0 {name=l142 lab=under_enable}
 C {lab_pin.sym} 420 1200 0 1 {name=l143 lab=vin}
 T {equalises the coupling node until enabled} 470 1175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1200 0 0 {name=MNU1 L=2 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1200 0 0 {name=MNU1 L=2 W=64 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 1 {name=l144 lab=yc}
 C {lab_pin.sym} 820 1230 0 1 {name=l145 lab=gnd}
 C {lab_pin.sym} 780 1200 0 0 {name=l146 lab=gu}
 C {lab_pin.sym} 820 1200 0 1 {name=l147 lab=gnd}
 T {16 uA idle, 4 to 3 over the threshold so the trip stays near 15 mV when hot} 870 1175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 1200 0 0 {name=MPU1 L=2 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 1200 0 0 {name=MPU1 L=2 W=48 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 1 {name=l156 lab=vin}
 C {lab_pin.sym} 2020 1230 0 1 {name=l157 lab=yt}
 C {lab_pin.sym} 1980 1200 0 0 {name=l158 lab=ibias}
@@ -293,13 +293,13 @@ C {lab_pin.sym} 420 1830 0 1 {name=l209 lab=go}
 C {lab_pin.sym} 380 1800 0 0 {name=l210 lab=over_enable}
 C {lab_pin.sym} 420 1800 0 1 {name=l211 lab=vin}
 T {equalises the coupling node until enabled} 470 1775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1800 0 0 {name=MNO1L L=2 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1800 0 0 {name=MNO1L L=2 W=96 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 1 {name=l212 lab=ol}
 C {lab_pin.sym} 820 1830 0 1 {name=l213 lab=gnd}
 C {lab_pin.sym} 780 1800 0 0 {name=l214 lab=nbb}
 C {lab_pin.sym} 820 1800 0 1 {name=l215 lab=gnd}
 T {limits the detector current to 24 uA} 870 1775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1800 0 0 {name=MNO1 L=2 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1800 0 0 {name=MNO1 L=2 W=96 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 1 {name=l216 lab=oc}
 C {lab_pin.sym} 1220 1830 0 1 {name=l217 lab=ol}
 C {lab_pin.sym} 1180 1800 0 0 {name=l218 lab=go}
@@ -355,7 +355,7 @@ C {lab_pin.sym} 820 2430 0 1 {name=lMPYRb lab=ycl}
 C {lab_pin.sym} 780 2400 0 0 {name=lMPYRg lab=ibias}
 C {lab_pin.sym} 820 2400 0 1 {name=lMPYRw lab=vin}
 T {0.5 uA into the clamp reference} 870 2375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2400 0 0 {name=MNCR L=2 W=80 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2400 0 0 {name=MNCR L=2 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 2370 0 1 {name=lMNCRt lab=ycl}
 C {lab_pin.sym} 1220 2430 0 1 {name=lMNCRb lab=ycr}
 C {lab_pin.sym} 1180 2400 0 0 {name=lMNCRg lab=ycl}
@@ -439,7 +439,7 @@ C {lab_pin.sym} 420 3030 0 1 {name=lMNPDCb lab=pdc}
 C {lab_pin.sym} 380 3000 0 0 {name=lMNPDCg lab=vcn}
 C {lab_pin.sym} 420 3000 0 1 {name=lMNPDCw lab=gnd}
 T {cascode, no drain-induced leak into pg at 5 V} 470 2975 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 3000 0 0 {name=MPO1 L=2 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 3000 0 0 {name=MPO1 L=2 W=64 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 2970 0 1 {name=lMPO1t lab=vin}
 C {lab_pin.sym} 820 3030 0 1 {name=lMPO1b lab=ot}
 C {lab_pin.sym} 780 3000 0 0 {name=lMPO1g lab=ibias}
@@ -463,7 +463,7 @@ C {lab_pin.sym} 20 3230 0 1 {name=lMNARb lab=gnd}
 C {lab_pin.sym} -20 3200 0 0 {name=lMNARg lab=nbb}
 C {lab_pin.sym} 20 3200 0 1 {name=lMNARw lab=gnd}
 T {0.5 uA from the clamp reference} 70 3175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 3200 0 0 {name=MPCR L=2 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 3200 0 0 {name=MPCR L=2 W=48 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 3170 0 1 {name=lMPCRt lab=acr}
 C {lab_pin.sym} 420 3230 0 1 {name=lMPCRb lab=acl}
 C {lab_pin.sym} 380 3200 0 0 {name=lMPCRg lab=acl}

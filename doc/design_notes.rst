@@ -192,6 +192,47 @@ Load capacitance ten times too small
    The kit's cap_mim_m3_1 ignores MF, so the first bench load was 20 pF. It is
    now ten copies through ``m``.
 
+Buffer layout
+-------------
+
+Rail vias shorted the channel tracks
+   The first extraction found gnd shorted to ``pg`` and ``out``. Each row's
+   rail reaches 1.1 um into the channel beside it, and the via stack that
+   joins the rail to its spine covered the whole rail, so its metal2 landing
+   met the wide ``out`` and ``pg`` tracks that pass the spine there. The vias
+   now sit on the 0.4 um of rail inside the row.
+
+Rail vias written without a cut
+   A via2 array 0.26 um tall is below the 0.28 um via2 size. Magic flagged it
+   and wrote no cut to the GDS, so every rail floated and LVS found the
+   substrate and the wells unconnected. The array is 0.28 um tall.
+
+Wide pins too close at the shortest contact pitch
+   A 0.6 um ``pg`` pin beside a 0.4 um pin of the other diffusion of an
+   L = 0.5 um device left 0.29 um of metal3 spacing. ``pg`` pins are 0.4 um;
+   only ``out``, whose neighbours are rail contacts on metal1, keeps 0.8 um
+   pins.
+
+Pins of one net met on a shared track
+   When one track serves pins from both rows of a channel, an upward and a
+   downward pin of the same net landed 0.63 um apart, which is a metal3
+   spacing error although both are one net. Such ends are now joined on
+   metal3.
+
+Narrow fingers moved the model bins
+   The first drawing split the wide devices into fingers of 4 to 8 um and
+   drew MPAB and MPIN as one array of 2.5 um fingers. The models are binned by
+   finger width, so the schematic with those finger counts was another
+   circuit. With MPAB and MPIN at 2.5 um, ``g1`` turned negative (-0.17 uS at
+   tt on the extracted cell), and ``loop`` at ss_cold and 50 mA found the loop
+   gain negative at 10 Hz (phase -178 deg at 2.3 V), where the one-finger
+   schematic had 75.6 and 71.0 deg of phase margin at 2.3 and 5.0 V. Devices
+   of 20 um or more now keep fingers of at least 20 um, in the bin of the one
+   wide device, and MPAB and MPIN have 5 um fingers, MPAB in two halves on
+   either side of MPIN. The schematic with these finger counts gives 75.4 and
+   70.8 deg there. The input mirror keeps its 4 um interdigitated fingers,
+   which left that figure at 75.7 and 71.1 deg.
+
 Benches
 -------
 

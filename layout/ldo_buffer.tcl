@@ -5,29 +5,33 @@ set top ldo_buffer
 source [file join [file dirname [info script]] draw.tcl]
 
 # Transistors: finger width, length, fingers, then drain, gate and source.
-# Every finger of a device has the same width, so its W is width times fingers.
+# Every finger of a device has the same width, so its W is width times
+# fingers. Devices of 20 um or more keep fingers of at least 20 um, which
+# leaves them in the model bin of the one wide device that the schematic was
+# designed with; narrower fingers changed the loop at ss_cold (see the design
+# notes). MPAB is drawn in two halves on either side of MPIN.
 set transistors {
     MNNB  nfet 4    2   1  {nbb nbb gnd}
     MNCP  nfet 1    8   1  {vcp vcn gnd}
     MNCB  nfet 1    8   1  {vcn vcn gnd}
     MNAB  nfet 8    2   1  {pab nbb gnd}
     MNBA  nfet 0.8  1   1  {abx iadapt gnd}
-    MNBAL nfet 8    2   6  {pab nbb abx}
+    MNBAL nfet 24   2   2  {pab nbb abx}
     MNOC  nfet 8    1   1  {pg vcn nc}
-    MNA   nfet 8    1   5  {iadapt iadapt gnd}
+    MNA   nfet 20   1   2  {iadapt iadapt gnd}
     MNIV  nfet 1    0.5 1  {nover over_enable gnd}
     MNUB  nfet 4    2   1  {nub nub gnd}
     MNSU  nfet 1    0.5 1  {gu nunder nub}
-    MNU1  nfet 4    2   16 {yc gu gnd}
+    MNU1  nfet 32   2   2  {yc gu gnd}
     MNH1  nfet 1    0.5 1  {y0 nunder gnd}
     MNOB  nfet 4    2   1  {nob nob gnd}
     MNSO  nfet 1    0.5 1  {go nover nob}
-    MNO1L nfet 8    2   12 {ol nbb gnd}
-    MNO1  nfet 4    2   24 {oc go ol}
+    MNO1L nfet 24   2   4  {ol nbb gnd}
+    MNO1  nfet 24   2   4  {oc go ol}
     MNSK  nfet 10   0.5 10 {out sd gnd}
     MNIU  nfet 1    0.5 1  {nunder under_enable gnd}
     MNU1C nfet 8    1   1  {y0 vcn yc}
-    MNCR  nfet 8    2   10 {ycl ycl ycr}
+    MNCR  nfet 20   2   4  {ycl ycl ycr}
     MNYR  nfet 1    0.5 1  {ycr ycr gnd}
     MNCL  nfet 4    2   1  {vin ycl y0}
     MNH2  nfet 1    0.5 1  {ycl nunder gnd}
@@ -47,6 +51,9 @@ set transistors {
     MPNBC pfet 4    1   1  {nbb vcp nbc}
     MPCB  pfet 4    2   1  {vcn ibias vin}
     MPCP  pfet 1    8   1  {vcp vcp vin}
+    MPABA pfet 5    2   1  {pab pab vin}
+    MPIN  pfet 5    2   1  {inc pab vin}
+    MPABB pfet 5    2   1  {pab pab vin}
     MPINC pfet 4    1   1  {in vcp inc}
     MPO   pfet 10   2   1  {pg pgate vin}
     MPREP pfet 7.5  0.5 3  {iadapt pg vin}
@@ -54,7 +61,7 @@ set transistors {
     MPUB  pfet 4    2   1  {nubc ibias vin}
     MPUBC pfet 4    1   1  {nub vcp nubc}
     MPSU  pfet 1    0.5 1  {gu under_enable nub}
-    MPU1  pfet 8    2   6  {yt ibias vin}
+    MPU1  pfet 24   2   2  {yt ibias vin}
     MPF   pfet 10   0.5 10 {out fd vin}
     MPOB  pfet 2    2   1  {nobc ibias vin}
     MPOBC pfet 2    1   1  {nob vcp nobc}
@@ -66,9 +73,9 @@ set transistors {
     MPFD  pfet 4    0.5 1  {fd fd vin}
     MPPY  pfet 2    0.5 1  {pyc fd vin}
     MPPYC pfet 2    0.5 1  {pdd vcp pyc}
-    MPO1  pfet 8    2   8  {ot ibias vin}
+    MPO1  pfet 32   2   2  {ot ibias vin}
     MPO1C pfet 6    1   1  {a0 vcp ot}
-    MPCR  pfet 8    2   6  {acl acl acr}
+    MPCR  pfet 24   2   2  {acl acl acr}
     MPAR  pfet 1    0.5 1  {acr acr vin}
     MPCL  pfet 4    2   1  {gnd acl a0}
     MPH4  pfet 1    0.5 1  {acl over_enable vin}
@@ -81,23 +88,21 @@ set transistors {
     MPPUC pfet 8    1   1  {pg vcp puc}
 }
 
-# Interdigitated arrays: finger width and length, the net of every diffusion
-# contact from the left, then the gate net of every finger. Dummy pairs at
-# both ends are shorted to the rail.
+# Interdigitated array of the input mirror: finger width and length, the net
+# of every diffusion contact from the left, then the gate net of every
+# finger. The dummy pairs at both ends are shorted to the rail.
 set arrays {
-    MNIO nfet 4   4 {gnd gnd gnd nc gnd in gnd nc gnd gnd gnd}
-                    {gnd gnd in in in in in in gnd gnd}
-    MPAI pfet 2.5 2 {vin vin vin pab vin inc vin pab vin vin vin}
-                    {vin vin pab pab pab pab pab pab vin vin}
+    MNIO nfet 4 4 {gnd gnd gnd nc gnd in gnd nc gnd gnd gnd}
+                  {gnd gnd in in in in in in gnd gnd}
 }
 
 # Resistor chains of res_high_po_0p35: segment length, segments in series,
 # nets at both ends. RU is RDU2 then RDU1, RO is RDO2 then RDO1, RP is RPG2
 # then RPG1.
 set chains {
-    RU 22.5 48 gu nub
-    RO 22.5 48 go nob
-    RP 22.5 24 pgate pab
+    RU 30 36 gu nub
+    RO 30 36 go nob
+    RP 30 18 pgate pab
 }
 
 # Capacitors above CM, row by row from the bottom: side, top plate net,
@@ -112,13 +117,15 @@ set miller_side 70
 # Rows from the bottom edge. An nfet or resistor row has its gnd rail at the
 # bottom, a pfet row its vin rail at the top.
 set rows {
-    nfet {MNO1L MNO1 MNOB MNO1C MNSO MNIV MNAR MNSD MNUY MNSK}
-    pfet {MPCR MPAR MPCL MPH4 MPAD MPSY MPSYC MPUD MPO1C MPH3 MPIV MPSO MPOBC
-          MPNBC MPUBC MPSU MPIU MPU1C MPFD MPPY MPPYC MPPU MPPUC MPF}
-    nfet {MNU1 MNUB MNU1C MNSU MNIU MNH1 MNCR MNYR MNCL MNH2 MNYD MNFY MNFYC
-          MNPDD MNPDS MNPD MNPDC}
-    pfet {MPU1 MPBB MPO1 MPNB MPCB MPUB MPOB MPYR MPUS MPCP MPINC MPAI MPO MPREP}
-    nfet {MNNB MNCP MNCB MNAB MNBA MNBAL MNA MNIO MNOC}
+    nfet {MNO1L MNO1 MNOB MNU1 MNUB MNCR MNYR MNBAL MNA MNO1C MNSO MNIV MNAR
+          MNSD MNUY MNSK}
+    pfet {MPAR MPCL MPH4 MPAD MPSY MPSYC MPUD MPO1C MPH3 MPIV MPSO MPOBC MPNBC
+          MPUBC MPSU MPIU MPU1C MPFD MPPY MPPYC MPPU MPPUC MPF}
+    nfet {MNCP MNCB MNU1C MNSU MNIU MNH1 MNH2 MNCL MNYD MNFY MNFYC MNPDD MNPDS
+          MNPD MNPDC}
+    pfet {MPCR MPU1 MPBB MPO1 MPNB MPCB MPUB MPOB MPYR MPUS MPCP MPINC MPABA
+          MPIN MPABB MPO MPREP}
+    nfet {MNNB MNAB MNBA MNIO MNOC}
     resistor {RU RO RP}
 }
 
@@ -690,7 +697,7 @@ foreach net $spine_order {
     lassign [dict get $reach $net spine] y1 y2
     set x [dict get $spine_x $net]
     set half [spine_half $net]
-    rect metal3 [expr {$x - $half}] [expr {$y1 - 0.3}] [expr {$x + $half}] [expr {$y2 + 0.8}]
+    rect metal3 [expr {$x - $half}] [expr {$y1 - 0.3}] [expr {$x + $half}] [expr {$y2 + 1.2}]
 }
 
 # Label ports and probed nets on their spines, or on their one track,
@@ -699,7 +706,7 @@ foreach net [concat $ports $probes] {
     set port [expr {$net in $ports}]
     if {$net in $spine_nets} {
         lassign [dict get $reach $net spine] y1 y2
-        net_label $net metal3 [dict get $spine_x $net] [expr {$y2 + 0.6}] $port
+        net_label $net metal3 [dict get $spine_x $net] [expr {$y2 + 0.95}] $port
     } else {
         set zone [lindex [dict get $track_count $net] 0]
         foreach section {up down} {
