@@ -223,10 +223,12 @@ Narrow fingers moved the model bins
    The first drawing split the wide devices into fingers of 4 to 8 um and
    drew MPAB and MPIN as one array of 2.5 um fingers. The models are binned by
    finger width, so the schematic with those finger counts was another
-   circuit. With MPAB and MPIN at 2.5 um, ``g1`` turned negative (-0.17 uS at
-   tt on the extracted cell), and ``loop`` at ss_cold and 50 mA found the loop
-   gain negative at 10 Hz (phase -178 deg at 2.3 V), where the one-finger
-   schematic had 75.6 and 71.0 deg of phase margin at 2.3 and 5.0 V. Devices
+   circuit: the output at tt moved from 1.804 to 1.828 V (``load_step``,
+   schematic), and ``g1`` turned negative (-0.17 uS at tt on the extracted
+   cell). With only MPAB and MPIN left at 2.5 um, ``loop`` at ss_cold and
+   50 mA still found the loop gain negative at 10 Hz (phase -178 deg at
+   2.3 V), where the one-finger schematic had 75.6 and 71.0 deg of phase
+   margin at 2.3 and 5.0 V. Devices
    of 20 um or more now keep fingers of at least 20 um, in the bin of the one
    wide device, and MPAB and MPIN have 5 um fingers, MPAB in two halves on
    either side of MPIN. The schematic with these finger counts gives 75.4 and
