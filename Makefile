@@ -44,7 +44,7 @@ layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py ldo_buffer
 
 # typical load step, figures printed
-typical: netlists
+typical: netlists layout
 	signoff sim signoff/ldo.toml load_step --corner tt
 
 test:
