@@ -31,7 +31,7 @@ set transistors {
     MNSK  nfet 10   0.5 10 {out sd gnd}
     MNIU  nfet 1    0.5 1  {nunder under_enable gnd}
     MNU1C nfet 8    1   1  {y0 vcn yc}
-    MNCR  nfet 20   2   4  {ycl ycl ycr}
+    MNCR  nfet 20   2   10 {ycl ycl ycr}
     MNYR  nfet 1    0.5 1  {ycr ycr gnd}
     MNCL  nfet 4    2   1  {vin ycl y0}
     MNH2  nfet 1    0.5 1  {ycl nunder gnd}
@@ -40,8 +40,7 @@ set transistors {
     MNFYC nfet 8    0.5 1  {fd vcn fyc}
     MNPDD nfet 1    0.5 1  {pdd pdd gnd}
     MNPDS nfet 8    2   1  {pdd nbb gnd}
-    MNPD  nfet 8    0.5 1  {pdc pdd gnd}
-    MNPDC nfet 8    0.5 1  {pg vcn pdc}
+    MNPD  nfet 16   0.5 1  {pg pdd gnd}
     MNO1C nfet 8    1   1  {a0 vcn oc}
     MNAR  nfet 2    2   1  {acl nbb gnd}
     MNSD  nfet 4    0.5 1  {sd sd gnd}
@@ -84,8 +83,7 @@ set transistors {
     MPSYC pfet 8    0.5 1  {sd vcp syc}
     MPUD  pfet 1    1   1  {pud pud vin}
     MPUS  pfet 1    2   1  {pud ibias vin}
-    MPPU  pfet 8    1   1  {puc pud vin}
-    MPPUC pfet 8    1   1  {pg vcp puc}
+    MPPU  pfet 16   1   1  {pg pud vin}
 }
 
 # Interdigitated array of the input mirror: finger width and length, the net
@@ -120,9 +118,9 @@ set rows {
     nfet {MNO1L MNO1 MNOB MNU1 MNUB MNCR MNYR MNBAL MNA MNO1C MNSO MNIV MNAR
           MNSD MNUY MNSK}
     pfet {MPAR MPCL MPH4 MPAD MPSY MPSYC MPUD MPO1C MPH3 MPIV MPSO MPOBC MPNBC
-          MPUBC MPSU MPIU MPU1C MPFD MPPY MPPYC MPPU MPPUC MPF}
+          MPUBC MPSU MPIU MPU1C MPFD MPPY MPPYC MPPU MPF}
     nfet {MNCP MNCB MNU1C MNSU MNIU MNH1 MNH2 MNCL MNYD MNFY MNFYC MNPDD MNPDS
-          MNPD MNPDC}
+          MNPD}
     pfet {MPCR MPU1 MPBB MPO1 MPNB MPCB MPUB MPOB MPYR MPUS MPCP MPINC MPABA
           MPIN MPABB MPO MPREP}
     nfet {MNNB MNAB MNBA MNIO MNOC}
