@@ -340,6 +340,38 @@ Narrow fingers moved the model bins
    70.8 deg there. The input mirror keeps its 4 um interdigitated fingers,
    which left that figure at 75.7 and 71.1 deg.
 
+Drawing behind the schematic
+   After the pg pull-down (MNPD) and pull-up (MPPU) lost their cascodes and
+   grew to W = 16 um, and the clamp reference MNCR grew to W = 200 um, LVS
+   found one nfet and one pfet too many and two extra nets. The table now
+   draws MNPD and MPPU as single 16 um fingers straight on ``pg`` (two 8 um
+   fingers would fall in another model bin) and MNCR as ten 20 um fingers.
+
+Detector nodes loaded by their spines
+   Every net on more than one channel ran to a spine at the right edge, so
+   the detector nodes carried as much wiring as device capacitance, and the
+   undershoot at tt rose from 76 mV on the schematic to 104 mV extracted. At
+   5.0 V and 30 mA the extracted regulator did not settle (1.68 to 2.15 V in
+   the last microsecond before the fall edge), while the schematic did. The
+   devices of ``y0``, ``fd``, ``a0``, ``sd``, ``pdd`` and ``pud`` now stand
+   together in the right half of the first three rows, every row is flush
+   with the spines, and a net listed in ``local`` joins its channel tracks by
+   one metal3 jumper across the rows between them instead of a spine. The
+   table below gives the wiring capacitance of ``build/extracted/ldo_buffer.spice``,
+   summed over every capacitor on the net. The ringing at 5.0 V is gone and
+   the undershoot at tt is 87 mV.
+
+   ============== ======== ======== ======== ======== ======== ======== ========
+   fF             ``gu``   ``go``   ``y0``   ``fd``   ``a0``   ``sd``   ``in``
+   ============== ======== ======== ======== ======== ======== ======== ========
+   on spines      196      217      56       49       74       67       116
+   with jumpers   179      183      24       26       27       34       100
+   ============== ======== ======== ======== ======== ======== ======== ========
+
+   ``gu`` and ``go`` stay on spines, because they reach their coupling
+   capacitors and the 1 Mohm chains in the top row. About 70 fF of each is
+   coupling to ``sense`` at the capacitor, which only adds to the coupling.
+
 Benches
 -------
 

@@ -113,22 +113,26 @@ set capacitors {
 set miller_side 70
 
 # Rows from the bottom edge. An nfet or resistor row has its gnd rail at the
-# bottom, a pfet row its vin rail at the top.
+# bottom, a pfet row its vin rail at the top. The devices of each detector
+# node stand together in the right half of the first three rows.
 set rows {
-    nfet {MNO1L MNO1 MNOB MNU1 MNUB MNCR MNYR MNBAL MNA MNO1C MNSO MNIV MNAR
+    nfet {MNCR MNYR MNBAL MNA MNOB MNUB MNU1 MNIV MNAR MNO1L MNO1 MNO1C MNSO
           MNSD MNUY MNSK}
-    pfet {MPAR MPCL MPH4 MPAD MPSY MPSYC MPUD MPO1C MPH3 MPIV MPSO MPOBC MPNBC
-          MPUBC MPSU MPIU MPU1C MPFD MPPY MPPYC MPPU MPF}
-    nfet {MNCP MNCB MNU1C MNSU MNIU MNH1 MNH2 MNCL MNYD MNFY MNFYC MNPDD MNPDS
-          MNPD}
-    pfet {MPCR MPU1 MPBB MPO1 MPNB MPCB MPUB MPOB MPYR MPUS MPCP MPINC MPABA
-          MPIN MPABB MPO MPREP}
+    pfet {MPIV MPOBC MPNBC MPUBC MPIU MPSU MPFD MPPY MPF MPU1C MPPYC MPO1C MPAR
+          MPCL MPH4 MPAD MPH3 MPSY MPSYC MPSO MPUD MPUS MPPU}
+    nfet {MNSU MNFYC MNFY MNYD MNCL MNH1 MNU1C MNPDD MNPDS MNPD MNIU MNH2 MNCP
+          MNCB}
+    pfet {MPCR MPU1 MPBB MPO1 MPNB MPCB MPUB MPOB MPYR MPCP MPINC MPABA MPIN
+          MPABB MPO MPREP}
     nfet {MNNB MNAB MNBA MNIO MNOC}
     resistor {RU RO RP}
 }
 
 set ports {vin gnd in pg out sense over_enable under_enable ibias iadapt}
 set probes {gu go y0 fd a0 sd pdd pud ycl acl}
+
+# Detector and cascode nets, joined by jumpers instead of spines
+set local {y0 fd a0 sd pdd pud ycl acl yc yt oc ot syc fyc pyc acr ycr}
 
 # Wide nets: track width, pin width
 set wide {out {1.5 0.8} pg {1.0 0.4}}
@@ -240,13 +244,24 @@ proc pin_x {name x type index} {
     return [expr {$type eq "gate" ? $x + $pitch / 2.0 : $x}]
 }
 
-# Lay out the rows left to right
+# Lay out the rows flush with their right ends, next to the spines
+proc row_width {names} {
+    set width 0.0
+    foreach name $names {
+        set width [expr {$width + 2.0 * [half_width $name] + 0.3}]
+    }
+    return $width
+}
+
 set row_count [expr {[llength $rows] / 2}]
-set placed {}
 set right_edge 0.0
+foreach {kind names} $rows {
+    set right_edge [expr {max($right_edge, 1.0 + [row_width $names])}]
+}
+set placed {}
 set index 0
 foreach {kind names} $rows {
-    set x 1.0
+    set x [expr {round(($right_edge - [row_width $names]) * 100.0) / 100.0}]
     set height 0.0
     foreach name $names {
         if {[dict exists $placed $name]} {error "$name placed twice"}
@@ -257,7 +272,6 @@ foreach {kind names} $rows {
     }
     dict set row_height $index $height
     dict set row_kind $index $kind
-    set right_edge [expr {max($right_edge, $x)}]
     incr index
 }
 foreach name [dict keys $parts] {
@@ -385,8 +399,55 @@ foreach row $capacitors {
         }
     }
 }
+
+# Join the tracks of a local net with one metal3 jumper across the rows
+# between them, at the free place nearest the middle of its pins. The jumper
+# keeps 0.3 um of metal3 spacing to every pin and jumper of those zones.
+proc free_x {net low high} {
+    global zone_pins jumpers right_edge
+    set blockers {}
+    set own {}
+    for {set zone $low} {$zone <= $high} {incr zone} {
+        foreach direction {up down} {
+            foreach pin [dict get $zone_pins $zone $direction] {
+                lassign $pin other x
+                lappend blockers [list $x [expr {[pin_width $other] / 2.0}]]
+                if {$other eq $net} {lappend own $x}
+            }
+        }
+    }
+    dict for {other jumper} $jumpers {
+        lassign $jumper x other_low other_high
+        if {$other_low <= $high && $other_high >= $low} {lappend blockers [list $x 0.2]}
+    }
+    set middle [expr {round(([tcl::mathfunc::min {*}$own] + [tcl::mathfunc::max {*}$own]) * 100.0) / 200.0}]
+    for {set step 0} {$step < 600} {incr step} {
+        set x [expr {$middle + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.05}]
+        if {$x < 1.0 || $x > $right_edge - 0.5} continue
+        set clear 1
+        foreach blocker $blockers {
+            lassign $blocker other half
+            if {abs($x - $other) < $half + 0.51} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {return $x}
+    }
+    return {}
+}
+
+set jumpers {}
 dict for {net zones} $track_count {
-    if {([llength $zones] > 1 || [dict exists $spine_width $net]) && $net ni $spine_nets} {
+    if {$net ni $local || [llength $zones] < 2} continue
+    set low [tcl::mathfunc::min {*}$zones]
+    set high [tcl::mathfunc::max {*}$zones]
+    set x [free_x $net $low $high]
+    if {$x ne ""} {dict set jumpers $net [list $x $low $high]}
+}
+dict for {net zones} $track_count {
+    if {([llength $zones] > 1 || [dict exists $spine_width $net]) && $net ni $spine_nets
+            && ![dict exists $jumpers $net]} {
         lappend spine_nets $net
     }
 }
@@ -616,6 +677,24 @@ foreach pin $pins {
         }
     }
     lappend ends [list $net $x $track]
+}
+
+# Draw the jumpers of local nets
+dict for {net jumper} $jumpers {
+    set x [lindex $jumper 0]
+    set levels {}
+    dict for {zone sections} $track_y {
+        dict for {section nets} $sections {
+            if {![dict exists $nets $net]} continue
+            set y [dict get $nets $net]
+            extend $net [list $zone $section] $x
+            if {$y ni $levels} {
+                via2 $x $y
+                lappend levels $y
+            }
+        }
+    }
+    wire metal3 0.4 $x [tcl::mathfunc::min {*}$levels] $x [tcl::mathfunc::max {*}$levels]
 }
 
 # Draw the tracks and their spine ends
