@@ -372,6 +372,22 @@ Detector nodes loaded by their spines
    capacitors and the 1 Mohm chains in the top row. About 70 fF of each is
    coupling to ``sense`` at the capacitor, which only adds to the coupling.
 
+Overshoot margin against limit cycles at 5.0 V
+   On the extracted buffer the overshoot at ff_hot and 5.0 V is 153.2 mV
+   (``load_step``), above the 150 mV the project holds before the whole
+   core is extracted, while the schematic gives 133 mV. Three attempts to
+   act earlier on the overshoot side were run on the extracted cell. A
+   clamp reference of half the width (MPCR at W = 24 um, which brings ``a0``
+   20 mV closer to conduction) gave 150.6 mV. The same with the pull-up
+   driven by the whole sink gate current (MNUY at W = 4 um) gave 110 mV on
+   the schematic, but the extracted regulator limit-cycled at ss_hot, 5.0 V
+   and 30 mA (1.38 to 1.97 V). MNUY at W = 3 um gave 149.0 mV at ff_hot and
+   limit-cycled at tt, 5.0 V and 30 mA (1.47 to 2.00 V). The feed and sink
+   then trigger each other through the detectors, as the first cut's
+   switched paths did. None was kept, the row stays in ``signoff/pending``,
+   and the present paths sit close to that stability bound at 5.0 V with
+   parasitics.
+
 Benches
 -------
 
