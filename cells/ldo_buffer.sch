@@ -427,12 +427,12 @@ C {lab_pin.sym} 1620 2830 0 1 {name=lMNPDSb lab=gnd}
 C {lab_pin.sym} 1580 2800 0 0 {name=lMNPDSg lab=nbb}
 C {lab_pin.sym} 1620 2800 0 1 {name=lMNPDSw lab=gnd}
 T {2 uA dead zone, keeps the pull-down off while the feed idles} 1670 2775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3000 0 0 {name=MNPD L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3000 0 0 {name=MNPD L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 2970 0 1 {name=lMNPDt lab=pg}
 C {lab_pin.sym} 20 3030 0 1 {name=lMNPDb lab=gnd}
 C {lab_pin.sym} -20 3000 0 0 {name=lMNPDg lab=pdd}
 C {lab_pin.sym} 20 3000 0 1 {name=lMNPDw lab=gnd}
-T {pg pull-down, 16 times the diode, about 300 uA at most; off at rest behind the dead zone, so no cascode} 70 2975 0 0 0.2 0.2 {}
+T {pg pull-down, 8 times the diode, about 170 uA at most, no more so that the paths do not ring at 5 V; off at rest behind the dead zone, so no cascode} 70 2975 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 3000 0 0 {name=MPO1 L=2 W=64 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 2970 0 1 {name=lMPO1t lab=vin}
 C {lab_pin.sym} 820 3030 0 1 {name=lMPO1b lab=ot}
@@ -523,9 +523,9 @@ C {lab_pin.sym} 420 3630 0 1 {name=lMPUSb lab=pud}
 C {lab_pin.sym} 380 3600 0 0 {name=lMPUSg lab=ibias}
 C {lab_pin.sym} 420 3600 0 1 {name=lMPUSw lab=vin}
 T {0.25 uA dead zone, keeps the pull-up off while the sink idles} 470 3575 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 3600 0 0 {name=MPPU L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 3600 0 0 {name=MPPU L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 3570 0 1 {name=lMPPUt lab=vin}
 C {lab_pin.sym} 820 3630 0 1 {name=lMPPUb lab=pg}
 C {lab_pin.sym} 780 3600 0 0 {name=lMPPUg lab=pud}
 C {lab_pin.sym} 820 3600 0 1 {name=lMPPUw lab=vin}
-T {pg pull-up, 16 times the diode, about 250 uA at most; off at rest behind the dead zone, so no cascode} 870 3575 0 0 0.2 0.2 {}
+T {pg pull-up, 8 times the diode, about 125 uA at most, no more so that the paths do not ring at 5 V; off at rest behind the dead zone, so no cascode} 870 3575 0 0 0.2 0.2 {}

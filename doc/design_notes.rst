@@ -388,6 +388,20 @@ Overshoot margin against limit cycles at 5.0 V
    and the present paths sit close to that stability bound at 5.0 V with
    parasitics.
 
+Paths rang under mismatch at 5.0 V
+   With ten fixed-seed mismatch samples of the extracted core at ss_hot and
+   5.0 V (``signoff sim signoff/ldo.toml load_step --corner ss_hot --at
+   vdd=5.0 --samples 10``), one sample rang at about 45 MHz between 1.72 and
+   1.98 V for more than a microsecond after the release edge, and its
+   overshoot read 215.5 mV. The sink and pull-up pulled the output down past
+   the undershoot detector's trip, and the feed and pull-down then lifted it
+   past the overshoot detector's, each late by the pg paths' extra stage.
+   The pg pull-down and pull-up went back from W = 16 um to W = 8 um (about
+   170 and 125 uA at most), which took the worst of the ten samples to
+   153.0 mV. The nominal corners moved by a few millivolts. The pull-up
+   bound row (160 uA) stays in ``signoff/pending``, since the stronger
+   pull-up is what rings.
+
 Benches
 -------
 

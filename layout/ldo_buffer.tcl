@@ -40,7 +40,7 @@ set transistors {
     MNFYC nfet 8    0.5 1  {fd vcn fyc}
     MNPDD nfet 1    0.5 1  {pdd pdd gnd}
     MNPDS nfet 8    2   1  {pdd nbb gnd}
-    MNPD  nfet 16   0.5 1  {pg pdd gnd}
+    MNPD  nfet 8    0.5 1  {pg pdd gnd}
     MNO1C nfet 8    1   1  {a0 vcn oc}
     MNAR  nfet 2    2   1  {acl nbb gnd}
     MNSD  nfet 4    0.5 1  {sd sd gnd}
@@ -83,7 +83,7 @@ set transistors {
     MPSYC pfet 8    0.5 1  {sd vcp syc}
     MPUD  pfet 1    1   1  {pud pud vin}
     MPUS  pfet 1    2   1  {pud ibias vin}
-    MPPU  pfet 16   1   1  {pg pud vin}
+    MPPU  pfet 8    1   1  {pg pud vin}
 }
 
 # Interdigitated array of the input mirror: finger width and length, the net
