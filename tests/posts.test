@@ -536,5 +536,170 @@ test dropout-short-row {fails on a short row} -body {
     refusal [post dropout.tcl [damage $dropout short.dat 250 short]] {*line 251 has 1 fields, expected 2*}
 } -result {1 0 1}
 
+# Brownout waveforms
+#
+# The supply falls from 3.3 V at 10 us to 2.0 V and returns from 20 us, both at
+# 0.5 V/us. The output sags to 1.6 V, rises to a peak on the return and falls
+# back to 1.8 V with a 1 us time constant. Bumps are triangles given as centre,
+# height and half-width.
+proc brownout_supply {t} {
+    if {$t < 10e-6} {
+        return 3.3
+    } elseif {$t < 20e-6} {
+        return [expr {max(2.0, 3.3 - 0.5e6 * ($t - 10e-6))}]
+    }
+    expr {min(3.3, 2.0 + 0.5e6 * ($t - 20e-6))}
+}
+
+proc brownout_vout {t peak bumps} {
+    if {$t < 10e-6} {
+        set vout 1.8
+    } elseif {$t < 20e-6} {
+        set vout [expr {max(1.6, 1.8 - 0.2 * ($t - 10e-6) / 2.6e-6)}]
+    } elseif {$t < 20.5e-6} {
+        set vout [expr {1.6 + (0.2 + $peak) * ($t - 20e-6) / 0.5e-6}]
+    } else {
+        set vout [expr {1.8 + $peak * exp(-($t - 20.5e-6) / 1e-6)}]
+    }
+    foreach {centre height half} $bumps {
+        set vout [expr {$vout + $height * max(0.0, 1 - abs($t - $centre) / $half)}]
+    }
+    return $vout
+}
+
+proc brownout_file {name {stop 40e-6} {peak 0.15} {bumps {}}} {
+    set rows {}
+    for {set i 0} {$i <= int(round($stop / 10e-9))} {incr i} {
+        set t [expr {$i * 10e-9}]
+        lappend rows [list $t [brownout_supply $t] [brownout_vout $t $peak $bumps]]
+    }
+    write_wrdata $name {time supply vout} $rows
+}
+
+# Find where the analytic output crosses a level between two times
+proc brownout_crossing {level from to peak bumps} {
+    set rising [expr {[brownout_vout $from $peak $bumps] < $level}]
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {0.5 * ($from + $to)}]
+        if {([brownout_vout $middle $peak $bumps] < $level) == $rising} {
+            set from $middle
+        } else {
+            set to $middle
+        }
+    }
+    expr {0.5 * ($from + $to)}
+}
+
+set brownout [brownout_file brownout.dat]
+set brownout_return {-return 20e-6}
+
+test brownout-recovery {gives the analytic recovery and overshoot} -body {
+    misses [post brownout.tcl $brownout {*}$brownout_return] [list \
+        recovery_us [expr {20.5 + log(0.15 / 0.054) - 20}] 0.005 \
+        overshoot_mv 150.0 0.01 \
+        sag_v 1.6 1e-6]
+} -result {}
+
+test brownout-late-dip {counts a dip below the band after the overshoot} -body {
+    set bumps {30e-6 -0.09 0.5e-6}
+    set exit [brownout_crossing 1.746 30e-6 30.5e-6 0.15 $bumps]
+    misses [post brownout.tcl [brownout_file late_dip.dat 40e-6 0.15 $bumps] {*}$brownout_return] [list \
+        recovery_us [expr {($exit - 20e-6) * 1e6}] 0.005 \
+        overshoot_mv 150.0 0.01 \
+        sag_v 1.6 1e-6]
+} -result {}
+
+test brownout-later-peak {takes a later peak that is higher than the first} -body {
+    set bumps {30e-6 0.1 0.5e-6}
+    set exit [brownout_crossing 1.854 30e-6 30.5e-6 0.05 $bumps]
+    set peak [expr {[brownout_vout 30e-6 0.05 $bumps] - 1.8}]
+    misses [post brownout.tcl [brownout_file later_peak.dat 40e-6 0.05 $bumps] {*}$brownout_return] [list \
+        recovery_us [expr {($exit - 20e-6) * 1e6}] 0.005 \
+        overshoot_mv [expr {$peak * 1e3}] 0.05 \
+        sag_v 1.6 1e-6]
+} -result {}
+
+test brownout-earlier-peak {keeps the first peak when a later one is lower} -body {
+    set bumps {30e-6 0.08 0.5e-6}
+    set exit [brownout_crossing 1.854 30e-6 30.5e-6 0.15 $bumps]
+    misses [post brownout.tcl [brownout_file earlier_peak.dat 40e-6 0.15 $bumps] {*}$brownout_return] [list \
+        recovery_us [expr {($exit - 20e-6) * 1e6}] 0.005 \
+        overshoot_mv 150.0 0.01 \
+        sag_v 1.6 1e-6]
+} -result {}
+
+test brownout-inside {gives no recovery time when the output stays in the band} -body {
+    set rows {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * 10e-9}]
+        lappend rows [list $t [brownout_supply $t] [expr {1.8 + 0.02 * exp(-abs($t - 21e-6) / 1e-6)}]]
+    }
+    misses [post brownout.tcl [write_wrdata inside.dat {time supply vout} $rows] {*}$brownout_return] [list \
+        recovery_us 0.0 1e-9 \
+        overshoot_mv 20.0 0.01 \
+        sag_v [expr {1.8 + 0.02 * exp(-1)}] 1e-5]
+} -result {}
+
+test brownout-ngspice {reads a transient written by ngspice} -body {
+    misses [post brownout.tcl [file join $cases brownout_pwl.dat] {*}$brownout_return] {
+        recovery_us 1.14 0.005
+        overshoot_mv 150.0 0.01
+        sag_v 1.6 1e-6
+    }
+} -result {}
+
+test brownout-unsettled {fails when the output ends outside the band} -body {
+    set path [brownout_file unsettled.dat 40e-6 0.15 {39.8e-6 0.1 0.5e-6}]
+    refusal [post brownout.tcl $path {*}$brownout_return] {*outside 1.7460 to 1.8540 V in the last us*}
+} -result {1 0 1}
+
+test brownout-moving {fails when the output still moves at the end} -body {
+    set path [brownout_file moving.dat 40e-6 0.15 {39.8e-6 0.01 0.5e-6}]
+    refusal [post brownout.tcl $path {*}$brownout_return] {*still moves by*}
+} -result {1 0 1}
+
+test brownout-return-late {fails when -return is not where the supply rises} -body {
+    refusal [post brownout.tcl $brownout -return 15e-6] {*does not rise after -return*}
+} -result {1 0 1}
+
+test brownout-return-early {fails when the supply falls further after -return} -body {
+    refusal [post brownout.tcl $brownout -return 11e-6] {*below its*}
+} -result {1 0 1}
+
+test brownout-short {fails when the record ends soon after the return} -body {
+    refusal [post brownout.tcl [brownout_file short.dat 24e-6] {*}$brownout_return] {*5 us after it*}
+} -result {1 0 1}
+
+test brownout-no-return {fails without the return time} -body {
+    refusal [post brownout.tcl $brownout] {*option -return is required*}
+} -result {1 0 1}
+
+test brownout-missing {fails on a missing file} -body {
+    refusal [post brownout.tcl [file join $cases no_such.dat] {*}$brownout_return] {*does not exist*}
+} -result {1 0 1}
+
+test brownout-empty {fails on an empty file} -body {
+    refusal [post brownout.tcl [file join $cases empty.dat] {*}$brownout_return] {*is empty*}
+} -result {1 0 1}
+
+test brownout-non-numeric {fails on a non-numeric field} -body {
+    refusal [post brownout.tcl [damage $brownout word.dat 2100 word] {*}$brownout_return] {*line 2101:*is not a number*}
+} -result {1 0 1}
+
+test brownout-short-row {fails on a short row} -body {
+    refusal [post brownout.tcl [damage $brownout short.dat 3000 short] {*}$brownout_return] {*line 3001 has 2 fields, expected 3*}
+} -result {1 0 1}
+
+test brownout-swapped {fails when the supply and output columns are swapped} -body {
+    set rows {}
+    foreach row [lrange [split [viewFile brownout.dat $data] \n] 1 end] {
+        set fields [regexp -all -inline {\S+} $row]
+        if {[llength $fields] == 3} {
+            lappend rows [list [lindex $fields 0] [lindex $fields 2] [lindex $fields 1]]
+        }
+    }
+    refusal [post brownout.tcl [write_wrdata swapped.dat {time vout supply} $rows] {*}$brownout_return] {*has vout where supply is expected*}
+} -result {1 0 1}
+
 cleanupTests
 file delete -force $scratch
