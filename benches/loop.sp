@@ -26,6 +26,11 @@ iload vout 0 {iload}
 * transient paths idle; without the last four the solver can settle with the sink on
 .nodeset v(vout)=1.8 v(vsense)=1.8 v(xdut.fb)=1.2 v(xdut.xea.nready)=0 v(xdut.ready)={vdd} v(xdut.over_enable)={vdd} v(xdut.under_enable)={vdd}
 + v(xdut.xbuf.a0)={vdd} v(xdut.xbuf.sd)=0 v(xdut.xbuf.y0)=0 v(xdut.xbuf.fd)={vdd}
++ v(xdut.xea.rdyn)=0 v(xdut.xea.ocmp)={vdd} v(xdut.xea.ucmp)={vdd} v(xdut.xea.oslow)=0 v(xdut.xea.uslow)=0
+
+* Give Newton more steps from the node sets. The stepping fallbacks end in a
+* transient op that can leave the sink on and the overshoot side disabled.
+.option itl1=500
 
 .control
 set num_threads=1
@@ -39,6 +44,11 @@ end
 let ready_op = v(xdut.ready) - 0.5 * v(vin)
 if ready_op lt 0
   echo "loop: the ready latch is clear at the operating point"
+  quit 1
+end
+let enables_op = v(xdut.over_enable) + v(xdut.under_enable) - 1.5 * v(vin)
+if enables_op lt 0
+  echo "loop: an enable of the transient paths is clear at the operating point"
   quit 1
 end
 

@@ -292,27 +292,187 @@ C {capa.sym} 1200 1200 0 0 {name=CW3 value=5f lvs_ignore=short m=1 device="wire 
 C {lab_pin.sym} 1200 1170 0 1 {name=l156 lab=f2}
 C {lab_pin.sym} 1200 1230 0 1 {name=l157 lab=gnd}
 T {folding node} 1270 1175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1800 0 0 {name=MPEO L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 1 {name=lMPEOd lab=over_enable}
-C {lab_pin.sym} 20 1830 0 1 {name=lMPEOs lab=vin}
-C {lab_pin.sym} -20 1800 0 0 {name=lMPEOg lab=nready}
-C {lab_pin.sym} 20 1800 0 1 {name=lMPEOb lab=vin}
-T {enable of the overshoot paths} 70 1775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1800 0 0 {name=MNEO L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 420 1770 0 1 {name=lMNEOd lab=over_enable}
-C {lab_pin.sym} 420 1830 0 1 {name=lMNEOs lab=gnd}
-C {lab_pin.sym} 380 1800 0 0 {name=lMNEOg lab=nready}
-C {lab_pin.sym} 420 1800 0 1 {name=lMNEOb lab=gnd}
-T {enable of the overshoot paths} 470 1775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1800 0 0 {name=MPEU L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 820 1770 0 1 {name=lMPEUd lab=under_enable}
-C {lab_pin.sym} 820 1830 0 1 {name=lMPEUs lab=vin}
-C {lab_pin.sym} 780 1800 0 0 {name=lMPEUg lab=nready}
-C {lab_pin.sym} 820 1800 0 1 {name=lMPEUb lab=vin}
-T {enable of the undershoot paths} 870 1775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1800 0 0 {name=MNEU L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 1770 0 1 {name=lMNEUd lab=under_enable}
-C {lab_pin.sym} 1220 1830 0 1 {name=lMNEUs lab=gnd}
-C {lab_pin.sym} 1180 1800 0 0 {name=lMNEUg lab=nready}
-C {lab_pin.sym} 1220 1800 0 1 {name=lMNEUb lab=gnd}
-T {enable of the undershoot paths} 1270 1775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1800 0 0 {name=MNOT L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=lMNOTt lab=otail}
+C {lab_pin.sym} 20 1830 0 1 {name=lMNOTb lab=gnd}
+C {lab_pin.sym} -20 1800 0 0 {name=lMNOTg lab=nb}
+C {lab_pin.sym} 20 1800 0 1 {name=lMNOTw lab=gnd}
+T {0.5 uA tail of the lower window comparator, as MNRT} 70 1775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1800 0 0 {name=MNO1 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 1770 0 1 {name=lMNO1t lab=od}
+C {lab_pin.sym} 420 1830 0 1 {name=lMNO1b lab=otail}
+C {lab_pin.sym} 380 1800 0 0 {name=lMNO1g lab=inn}
+C {lab_pin.sym} 420 1800 0 1 {name=lMNO1w lab=gnd}
+T {fb side of the lower window comparator, 16 um2 like the ready pair} 470 1775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1800 0 0 {name=MNO2 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 1770 0 1 {name=lMNO2t lab=ocmp}
+C {lab_pin.sym} 820 1830 0 1 {name=lMNO2b lab=os}
+C {lab_pin.sym} 780 1800 0 0 {name=lMNO2g lab=inp}
+C {lab_pin.sym} 820 1800 0 1 {name=lMNO2w lab=gnd}
+T {vref side, RO in its source} 870 1775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1800 0 0 {name=RO W=0.5 L=96 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 1770 0 1 {name=lROt lab=os}
+C {lab_pin.sym} 1200 1830 0 1 {name=lROb lab=otail}
+C {lab_pin.sym} 1180 1800 0 0 {name=lROw lab=gnd}
+T {about 65 kohm, 16 mV at 0.25 uA; with the mirror and inverter the trip is 0.98 vref} 1270 1775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1800 0 0 {name=MPO1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 1770 0 1 {name=lMPO1t lab=vin}
+C {lab_pin.sym} 1620 1830 0 1 {name=lMPO1b lab=od}
+C {lab_pin.sym} 1580 1800 0 0 {name=lMPO1g lab=od}
+C {lab_pin.sym} 1620 1800 0 1 {name=lMPO1w lab=vin}
+T {comparator mirror diode, L=4 as in the ready comparator} 1670 1775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 1800 0 0 {name=MPO2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2020 1770 0 1 {name=lMPO2t lab=vin}
+C {lab_pin.sym} 2020 1830 0 1 {name=lMPO2b lab=orc}
+C {lab_pin.sym} 1980 1800 0 0 {name=lMPO2g lab=od}
+C {lab_pin.sym} 2020 1800 0 1 {name=lMPO2w lab=vin}
+T {ocmp rises once fb is above the lower window edge} 2070 1775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2000 0 0 {name=MPOC L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=lMPOCt lab=orc}
+C {lab_pin.sym} 20 2030 0 1 {name=lMPOCb lab=ocmp}
+C {lab_pin.sym} -20 2000 0 0 {name=lMPOCg lab=ibias}
+C {lab_pin.sym} 20 2000 0 1 {name=lMPOCw lab=vin}
+T {cascode keeps the trip from moving with the supply} 70 1975 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2000 0 0 {name=MNUT L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 1970 0 1 {name=lMNUTt lab=utail}
+C {lab_pin.sym} 420 2030 0 1 {name=lMNUTb lab=gnd}
+C {lab_pin.sym} 380 2000 0 0 {name=lMNUTg lab=nb}
+C {lab_pin.sym} 420 2000 0 1 {name=lMNUTw lab=gnd}
+T {0.5 uA tail of the upper window comparator, as MNRT} 470 1975 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 2000 0 0 {name=MNU1 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 1970 0 1 {name=lMNU1t lab=ucmp}
+C {lab_pin.sym} 820 2030 0 1 {name=lMNU1b lab=us}
+C {lab_pin.sym} 780 2000 0 0 {name=lMNU1g lab=inn}
+C {lab_pin.sym} 820 2000 0 1 {name=lMNU1w lab=gnd}
+T {fb side of the upper window comparator, RU in its source} 870 1975 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 2000 0 0 {name=RU W=0.5 L=96 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 1970 0 1 {name=lRUt lab=us}
+C {lab_pin.sym} 1200 2030 0 1 {name=lRUb lab=utail}
+C {lab_pin.sym} 1180 2000 0 0 {name=lRUw lab=gnd}
+T {about 65 kohm, 16 mV at 0.25 uA; with the mirror and inverter the trip is 1.02 vref} 1270 1975 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 2000 0 0 {name=MNU2 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 1970 0 1 {name=lMNU2t lab=ud}
+C {lab_pin.sym} 1620 2030 0 1 {name=lMNU2b lab=utail}
+C {lab_pin.sym} 1580 2000 0 0 {name=lMNU2g lab=inp}
+C {lab_pin.sym} 1620 2000 0 1 {name=lMNU2w lab=gnd}
+T {vref side, 16 um2 like the ready pair} 1670 1975 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 2000 0 0 {name=MPU1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2020 1970 0 1 {name=lMPU1t lab=vin}
+C {lab_pin.sym} 2020 2030 0 1 {name=lMPU1b lab=ud}
+C {lab_pin.sym} 1980 2000 0 0 {name=lMPU1g lab=ud}
+C {lab_pin.sym} 2020 2000 0 1 {name=lMPU1w lab=vin}
+T {mirror diode on the vref side, so ucmp is high inside the window} 2070 1975 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2200 0 0 {name=MPU2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=lMPU2t lab=vin}
+C {lab_pin.sym} 20 2230 0 1 {name=lMPU2b lab=urc}
+C {lab_pin.sym} -20 2200 0 0 {name=lMPU2g lab=ud}
+C {lab_pin.sym} 20 2200 0 1 {name=lMPU2w lab=vin}
+T {ucmp stays high while fb is below the upper window edge} 70 2175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2200 0 0 {name=MPUC L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 2170 0 1 {name=lMPUCt lab=urc}
+C {lab_pin.sym} 420 2230 0 1 {name=lMPUCb lab=ucmp}
+C {lab_pin.sym} 380 2200 0 0 {name=lMPUCg lab=ibias}
+C {lab_pin.sym} 420 2200 0 1 {name=lMPUCw lab=vin}
+T {cascode keeps the trip from moving with the supply} 470 2175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 2200 0 0 {name=MPRI L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 2170 0 1 {name=lMPRIt lab=vin}
+C {lab_pin.sym} 820 2230 0 1 {name=lMPRIb lab=rdyn}
+C {lab_pin.sym} 780 2200 0 0 {name=lMPRIg lab=ready}
+C {lab_pin.sym} 820 2200 0 1 {name=lMPRIw lab=vin}
+T {local inverse of ready, so the enables follow ready and never lead it} 870 2175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2200 0 0 {name=MNRI L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 2170 0 1 {name=lMNRIt lab=rdyn}
+C {lab_pin.sym} 1220 2230 0 1 {name=lMNRIb lab=gnd}
+C {lab_pin.sym} 1180 2200 0 0 {name=lMNRIg lab=ready}
+C {lab_pin.sym} 1220 2200 0 1 {name=lMNRIw lab=gnd}
+T {local inverse of ready, so the enables follow ready and never lead it} 1270 2175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2200 0 0 {name=MPOI L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 2170 0 1 {name=lMPOIt lab=vin}
+C {lab_pin.sym} 1620 2230 0 1 {name=lMPOIb lab=ofast}
+C {lab_pin.sym} 1580 2200 0 0 {name=lMPOIg lab=ocmp}
+C {lab_pin.sym} 1620 2200 0 1 {name=lMPOIw lab=vin}
+T {long inverter, little current while the comparator output passes mid-rail} 1670 2175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 2200 0 0 {name=MNOI L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2020 2170 0 1 {name=lMNOIt lab=ofast}
+C {lab_pin.sym} 2020 2230 0 1 {name=lMNOIb lab=gnd}
+C {lab_pin.sym} 1980 2200 0 0 {name=lMNOIg lab=ocmp}
+C {lab_pin.sym} 2020 2200 0 1 {name=lMNOIw lab=gnd}
+T {long inverter, little current while the comparator output passes mid-rail} 2070 2175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2400 0 0 {name=RDO W=0.35 L=680 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2370 0 1 {name=lRDOt lab=oslow}
+C {lab_pin.sym} 0 2430 0 1 {name=lRDOb lab=ofast}
+C {lab_pin.sym} -20 2400 0 0 {name=lRDOw lab=gnd}
+T {about 680 kohm, 0.7 us with the 1 pF below} 70 2375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2400 0 0 {name=CDO model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 2370 0 1 {name=lCDOt lab=oslow}
+C {lab_pin.sym} 400 2430 0 1 {name=lCDOb lab=gnd}
+T {1 pF; the enable follows the window 0.43 to 1.04 us later, longer than the 0.3 to 0.35 us a load step spends outside it} 470 2375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 2400 0 0 {name=MPON1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 2370 0 1 {name=lMPON1t lab=vin}
+C {lab_pin.sym} 820 2430 0 1 {name=lMPON1b lab=on1}
+C {lab_pin.sym} 780 2400 0 0 {name=lMPON1g lab=rdyn}
+C {lab_pin.sym} 820 2400 0 1 {name=lMPON1w lab=vin}
+T {NOR with rdyn, so an enable needs ready} 870 2375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2400 0 0 {name=MPON2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 1 {name=lMPON2t lab=on1}
+C {lab_pin.sym} 1220 2430 0 1 {name=lMPON2b lab=over_enable}
+C {lab_pin.sym} 1180 2400 0 0 {name=lMPON2g lab=oslow}
+C {lab_pin.sym} 1220 2400 0 1 {name=lMPON2w lab=vin}
+T {4/1 in series puts the NOR threshold near mid-supply, so both edges take about as long} 1270 2375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 2400 0 0 {name=MNON1 L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 2370 0 1 {name=lMNON1t lab=over_enable}
+C {lab_pin.sym} 1620 2430 0 1 {name=lMNON1b lab=gnd}
+C {lab_pin.sym} 1580 2400 0 0 {name=lMNON1g lab=rdyn}
+C {lab_pin.sym} 1620 2400 0 1 {name=lMNON1w lab=gnd}
+T {holds the enable low while ready is clear} 1670 2375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 2400 0 0 {name=MNON2 L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2020 2370 0 1 {name=lMNON2t lab=over_enable}
+C {lab_pin.sym} 2020 2430 0 1 {name=lMNON2b lab=gnd}
+C {lab_pin.sym} 1980 2400 0 0 {name=lMNON2g lab=oslow}
+C {lab_pin.sym} 2020 2400 0 1 {name=lMNON2w lab=gnd}
+T {pulls the enable low once the slow node leaves the window side} 2070 2375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2600 0 0 {name=MPUI L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 1 {name=lMPUIt lab=vin}
+C {lab_pin.sym} 20 2630 0 1 {name=lMPUIb lab=ufast}
+C {lab_pin.sym} -20 2600 0 0 {name=lMPUIg lab=ucmp}
+C {lab_pin.sym} 20 2600 0 1 {name=lMPUIw lab=vin}
+T {long inverter, little current while the comparator output passes mid-rail} 70 2575 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2600 0 0 {name=MNUI L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 2570 0 1 {name=lMNUIt lab=ufast}
+C {lab_pin.sym} 420 2630 0 1 {name=lMNUIb lab=gnd}
+C {lab_pin.sym} 380 2600 0 0 {name=lMNUIg lab=ucmp}
+C {lab_pin.sym} 420 2600 0 1 {name=lMNUIw lab=gnd}
+T {long inverter, little current while the comparator output passes mid-rail} 470 2575 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 2600 0 0 {name=RDU W=0.35 L=680 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 2570 0 1 {name=lRDUt lab=uslow}
+C {lab_pin.sym} 800 2630 0 1 {name=lRDUb lab=ufast}
+C {lab_pin.sym} 780 2600 0 0 {name=lRDUw lab=gnd}
+T {about 680 kohm, 0.7 us with the 1 pF below} 870 2575 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2600 0 0 {name=CDU model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2570 0 1 {name=lCDUt lab=uslow}
+C {lab_pin.sym} 1200 2630 0 1 {name=lCDUb lab=gnd}
+T {1 pF; the enable follows the window 0.43 to 1.04 us later, longer than the 0.3 to 0.35 us a load step spends outside it} 1270 2575 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2600 0 0 {name=MPUN1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 2570 0 1 {name=lMPUN1t lab=vin}
+C {lab_pin.sym} 1620 2630 0 1 {name=lMPUN1b lab=un1}
+C {lab_pin.sym} 1580 2600 0 0 {name=lMPUN1g lab=rdyn}
+C {lab_pin.sym} 1620 2600 0 1 {name=lMPUN1w lab=vin}
+T {NOR with rdyn, so an enable needs ready} 1670 2575 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 2600 0 0 {name=MPUN2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2020 2570 0 1 {name=lMPUN2t lab=un1}
+C {lab_pin.sym} 2020 2630 0 1 {name=lMPUN2b lab=under_enable}
+C {lab_pin.sym} 1980 2600 0 0 {name=lMPUN2g lab=uslow}
+C {lab_pin.sym} 2020 2600 0 1 {name=lMPUN2w lab=vin}
+T {4/1 in series puts the NOR threshold near mid-supply, so both edges take about as long} 2070 2575 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2800 0 0 {name=MNUN1 L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 1 {name=lMNUN1t lab=under_enable}
+C {lab_pin.sym} 20 2830 0 1 {name=lMNUN1b lab=gnd}
+C {lab_pin.sym} -20 2800 0 0 {name=lMNUN1g lab=rdyn}
+C {lab_pin.sym} 20 2800 0 1 {name=lMNUN1w lab=gnd}
+T {holds the enable low while ready is clear} 70 2775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2800 0 0 {name=MNUN2 L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 2770 0 1 {name=lMNUN2t lab=under_enable}
+C {lab_pin.sym} 420 2830 0 1 {name=lMNUN2b lab=gnd}
+C {lab_pin.sym} 380 2800 0 0 {name=lMNUN2g lab=uslow}
+C {lab_pin.sym} 420 2800 0 1 {name=lMNUN2w lab=gnd}
+T {pulls the enable low once the slow node leaves the window side} 470 2775 0 0 0.2 0.2 {}
