@@ -28,7 +28,7 @@ build/lvs/%.spice: cells/%.sch cells/%.sym scripts/check_netlist.tcl
 	@tclsh scripts/check_netlist.tcl $@ cells/$*.sym
 
 # drawn core cells, one prerequisite each
-layout: build/layout/ldo_bias.gds build/layout/ldo_buffer.gds
+layout: build/layout/ldo_bias.gds build/layout/ldo_ea.gds build/layout/ldo_buffer.gds
 
 # Magic reads commands from stdin once a script stops, so a script that
 # fails would hang or leave an old GDS behind; the target is removed first.
@@ -41,6 +41,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 # layout pictures for the documents
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py ldo_bias
+	$(PYTHON_EXE) scripts/layout_png.py ldo_ea
 	$(PYTHON_EXE) scripts/layout_png.py ldo_buffer
 
 # typical load step, figures printed
