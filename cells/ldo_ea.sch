@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l10 lab=pb}
 C {lab_pin.sym} -20 0 0 0 {name=l11 lab=pb}
 C {lab_pin.sym} 20 0 0 1 {name=l12 lab=vin}
 T {2 uA reference, weak inversion for matching} 70 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RCAS W=0.5 L=320 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RCAS W=0.69 L=441.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l13 lab=pb}
 C {lab_pin.sym} 400 30 0 1 {name=l14 lab=ibias}
 C {lab_pin.sym} 380 0 0 0 {name=l15 lab=gnd}
@@ -49,19 +49,19 @@ C {lab_pin.sym} 2020 30 0 1 {name=l29 lab=gnd}
 C {lab_pin.sym} 1980 0 0 0 {name=l30 lab=nb}
 C {lab_pin.sym} 2020 0 0 1 {name=l31 lab=gnd}
 T {1 uA tail at light load, sets the light-load unity-gain frequency} 2070 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=MNTA L=2 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=MNTA L=2 W=48 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l32 lab=tail}
 C {lab_pin.sym} 20 230 0 1 {name=l33 lab=gnd}
 C {lab_pin.sym} -20 200 0 0 {name=l34 lab=td}
 C {lab_pin.sym} 20 200 0 1 {name=l35 lab=gnd}
 T {adaptive tail, copies MNTD, 17 uA at 30 mA with Vdsat under 0.1 V} 70 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 200 0 0 {name=MN1 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 200 0 0 {name=MN1 L=2 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l40 lab=f1}
 C {lab_pin.sym} 820 230 0 1 {name=l41 lab=s1}
 C {lab_pin.sym} 780 200 0 0 {name=l42 lab=inp}
 C {lab_pin.sym} 820 200 0 1 {name=l43 lab=gnd}
 T {weak inversion pair, 80 um2 each for offset} 870 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 200 0 0 {name=MN2 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 200 0 0 {name=MN2 L=2 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l44 lab=f2}
 C {lab_pin.sym} 1220 230 0 1 {name=l45 lab=s2}
 C {lab_pin.sym} 1180 200 0 0 {name=l46 lab=inn}
@@ -91,19 +91,19 @@ C {lab_pin.sym} 420 430 0 1 {name=l61 lab=fax}
 C {lab_pin.sym} 380 400 0 0 {name=l62 lab=nl}
 C {lab_pin.sym} 420 400 0 1 {name=l63 lab=gnd}
 T {strong inversion on nl, caps the adaptive folding current near 45 uA and holds gm at 50 mA near its 30 mA value} 470 375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 400 0 0 {name=MPFA L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 400 0 0 {name=MPFA L=2 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l64 lab=vin}
 C {lab_pin.sym} 820 430 0 1 {name=l65 lab=pa}
 C {lab_pin.sym} 780 400 0 0 {name=l66 lab=pa}
 C {lab_pin.sym} 820 400 0 1 {name=l67 lab=vin}
 T {adaptive folding diode, low Vdsat for the 0.2 V under the cascodes} 870 375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 400 0 0 {name=MPFA1 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 400 0 0 {name=MPFA1 L=2 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l68 lab=vin}
 C {lab_pin.sym} 1220 430 0 1 {name=l69 lab=f1}
 C {lab_pin.sym} 1180 400 0 0 {name=l70 lab=pa}
 C {lab_pin.sym} 1220 400 0 1 {name=l71 lab=vin}
 T {adaptive folding source, 1:1 with MPFA, about 1.4 times the adaptive tail} 1270 375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 400 0 0 {name=MPFA2 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 400 0 0 {name=MPFA2 L=2 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 1 {name=l72 lab=vin}
 C {lab_pin.sym} 1620 430 0 1 {name=l73 lab=f2}
 C {lab_pin.sym} 1580 400 0 0 {name=l74 lab=pa}
@@ -121,13 +121,13 @@ C {lab_pin.sym} 20 630 0 1 {name=l81 lab=out}
 C {lab_pin.sym} -20 600 0 0 {name=l82 lab=ibias}
 C {lab_pin.sym} 20 600 0 1 {name=l83 lab=vin}
 T {folding cascode, wide for headroom at 16 uA} 70 575 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 600 0 0 {name=MN3 L=4 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 600 0 0 {name=MN3 L=4 W=48 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l84 lab=m1}
 C {lab_pin.sym} 420 630 0 1 {name=l85 lab=gnd}
 C {lab_pin.sym} 380 600 0 0 {name=l86 lab=m1}
 C {lab_pin.sym} 420 600 0 1 {name=l87 lab=gnd}
 T {output mirror diode, wide so m1 sits near out and the offset does not grow with iadapt} 470 575 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 600 0 0 {name=MN4 L=4 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 600 0 0 {name=MN4 L=4 W=48 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l88 lab=out}
 C {lab_pin.sym} 820 630 0 1 {name=l89 lab=gnd}
 C {lab_pin.sym} 780 600 0 0 {name=l90 lab=m1}
@@ -249,7 +249,7 @@ C {lab_pin.sym} 1220 1430 0 1 {name=l314 lab=td}
 C {lab_pin.sym} 1180 1400 0 0 {name=l315 lab=ibias}
 C {lab_pin.sym} 1220 1400 0 1 {name=l316 lab=vin}
 T {cascode, same Vsd as MPFA1 so the tail keeps its ratio to the folding sources} 1270 1375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1400 0 0 {name=MNTD L=2 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1400 0 0 {name=MNTD L=2 W=48 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 1370 0 1 {name=l317 lab=td}
 C {lab_pin.sym} 1620 1430 0 1 {name=l318 lab=gnd}
 C {lab_pin.sym} 1580 1400 0 0 {name=l319 lab=td}
@@ -261,17 +261,17 @@ C {lab_pin.sym} 20 1630 0 1 {name=l402 lab=nl}
 C {lab_pin.sym} -20 1600 0 0 {name=l403 lab=ibias}
 C {lab_pin.sym} 20 1600 0 1 {name=l404 lab=vin}
 T {cascode, holds nl and the limit the same at 2.3 and 5 V} 70 1575 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1600 0 0 {name=RS1 W=1 L=16 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 1600 0 0 {name=RS1 W=1.41 L=22.56 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1570 0 1 {name=l405 lab=s1}
 C {lab_pin.sym} 400 1630 0 1 {name=l406 lab=tail}
 C {lab_pin.sym} 380 1600 0 0 {name=l407 lab=gnd}
 T {about 5 kohm, degeneration narrows the spread of gm at 30 mA between hot and cold} 470 1575 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1600 0 0 {name=RS2 W=1 L=16 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 1600 0 0 {name=RS2 W=1.41 L=22.56 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 1570 0 1 {name=l408 lab=s2}
 C {lab_pin.sym} 800 1630 0 1 {name=l409 lab=tail}
 C {lab_pin.sym} 780 1600 0 0 {name=l410 lab=gnd}
 T {about 5 kohm, degeneration narrows the spread of gm at 30 mA between hot and cold} 870 1575 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1600 0 0 {name=RRDY W=0.5 L=275 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 1600 0 0 {name=RRDY W=0.69 L=379.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1570 0 1 {name=l501 lab=rs}
 C {lab_pin.sym} 1200 1630 0 1 {name=l502 lab=rtail}
 C {lab_pin.sym} 1180 1600 0 0 {name=l503 lab=gnd}
@@ -310,7 +310,7 @@ C {lab_pin.sym} 820 1830 0 1 {name=lMNO2b lab=os}
 C {lab_pin.sym} 780 1800 0 0 {name=lMNO2g lab=inp}
 C {lab_pin.sym} 820 1800 0 1 {name=lMNO2w lab=gnd}
 T {vref side, RO in its source} 870 1775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1800 0 0 {name=RO W=0.5 L=96 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 1800 0 0 {name=RO W=0.69 L=132.48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1770 0 1 {name=lROt lab=os}
 C {lab_pin.sym} 1200 1830 0 1 {name=lROb lab=otail}
 C {lab_pin.sym} 1180 1800 0 0 {name=lROw lab=gnd}
@@ -345,7 +345,7 @@ C {lab_pin.sym} 820 2030 0 1 {name=lMNU1b lab=us}
 C {lab_pin.sym} 780 2000 0 0 {name=lMNU1g lab=inn}
 C {lab_pin.sym} 820 2000 0 1 {name=lMNU1w lab=gnd}
 T {fb side of the upper window comparator, RU in its source} 870 1975 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 2000 0 0 {name=RU W=0.5 L=96 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 2000 0 0 {name=RU W=0.69 L=132.48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1970 0 1 {name=lRUt lab=us}
 C {lab_pin.sym} 1200 2030 0 1 {name=lRUb lab=utail}
 C {lab_pin.sym} 1180 2000 0 0 {name=lRUw lab=gnd}
