@@ -16,6 +16,8 @@ cwout vout gnd 200f
 cwsense vsense gnd 50f
 cwadapt iadapt gnd 30f
 cwready ready gnd 20f
+cwover over_enable gnd 20f
+cwunder under_enable gnd 20f
 cwbias1 ib_ea gnd 20f
 cwbias2 ib_buf gnd 20f
 .ends
