@@ -402,6 +402,35 @@ Paths rang under mismatch at 5.0 V
    bound row (160 uA) stays in ``signoff/pending``, since the stronger
    pull-up is what rings.
 
+Amplifier layout
+----------------
+
+Resistor widths that no generator draws
+   The schematic had res_high_po of W = 0.5 um (RCAS, RRDY, RO, RU) and
+   W = 1 um (RS1, RS2), for which the kit has no generator, and LVS reported
+   six size mismatches. They now have the drawable widths at the same L/W:
+   W = 0.69 um for the first four (L = 441.6, 379.5, 132.48 and 132.48 um)
+   and W = 1.41 um for the degeneration pair (L = 22.56 um). Because the
+   model narrows a body under 0.69 um, the bodies of the first four are about
+   2.7 % lower and RS1 and RS2 about 0.5 % lower. The generator rounds a
+   segment to 0.01 um, so every segment length is a multiple of 0.01 um
+   (RRDY is ten segments of 37.95 um, not twelve of 31.625 um).
+
+Shared tracks drawn in two pieces
+   The first extraction left the comparator tails and source resistors
+   (``rtail``, ``otail``, ``utail`` and five more) open. A shared track was
+   drawn once for the pins above it and once for the pins below it, each over
+   its own pins only, and the two pieces met only where a spine or jumper
+   passed. A shared track now spans the pins of both sides. The bias and
+   buffer cells are unchanged by this, since each of their shared tracks
+   already had overlapping pieces.
+
+Spine order fixed to the buffer's nets
+   With the drawing procedures moved to ``layout/draw.tcl``, the amplifier
+   script stopped on a missing ``pg`` spine, because the order of the wide
+   spines was written for the buffer. Each cell now passes its own wide
+   spines to ``plan_spines``.
+
 Benches
 -------
 
