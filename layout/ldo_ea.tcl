@@ -127,7 +127,7 @@ set ports {vin gnd inp inn out ready over_enable under_enable ibias iadapt}
 set probes {nready rdyn ocmp ucmp oslow uslow cmp bgood f1 f2 m1 tail}
 
 # Inner nets joined by jumpers instead of spines
-set local {f1 f2 m1 s1 s2 tail td tc pa nl fax rd rc od orc ud urc rtail rs
+set local {f1 f2 m1 s1 s2 tail td tc pa nl fax rd rc od orc ud urc ocmp ucmp rtail rs
            otail os utail us ofast ufast nset wr nlc ntc on1 un1 ready rdyn pb nb}
 
 set wide {}
