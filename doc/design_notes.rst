@@ -431,6 +431,26 @@ Spine order fixed to the buffer's nets
    spines was written for the buffer. Each cell now passes its own wide
    spines to ``plan_spines``.
 
+Comparator and latch nodes slowed by their wiring
+   On the extracted cell the leaf bench (``ea`` at tt) misses two rows that
+   the schematic meets. The enables rise while ``ready`` is still below 30 %
+   of the supply (``enable_early`` up to 0.27, against 0.0006 on the
+   schematic), and the window response reaches 1692 ns at 5.0 V (774 ns on
+   the schematic, at most 1200 ns). The window comparators and the ready
+   latch run at about 0.25 uA, so a few tens of femtofarads on their nodes
+   slow their edges by hundreds of nanoseconds. ``ocmp`` and ``ucmp`` carry
+   40 and 34 fF of wiring on their spines, ``nready`` and ``ready`` 72 and
+   61 fF, of which 20.7 fF couples the two. Two changes were tried and not
+   kept. Joining ``ocmp`` and ``ucmp`` by jumpers (19 and 21 fF) brought the
+   response at 5.0 V to 1413 ns, but ``loop`` at ss_cold, 0.1 mA and 2.3 V
+   then found its operating point at 1.681 V and stopped. Moving the ready
+   latch to the right end of its rows as well cut the coupling between
+   ``ready`` and ``nready`` to 6.7 fF and met the enables row at 2.3 V, but
+   not at 3.3 or 5.0 V, and the response rose to 1528 ns. Both rows stay in
+   ``signoff/pending``. The amplifier's own high-impedance nets are short:
+   ``out`` carries 15 fF of wiring, ``f1`` 37 fF, ``f2`` 32 fF and ``m1``
+   41 fF.
+
 Benches
 -------
 

@@ -811,6 +811,24 @@ proc draw_tracks {} {
     }
 }
 
+# Place the parts and plan the channels and spines
+proc plan_cell {wide_order} {
+    collect_parts
+    place_rows
+    plan_channels
+    plan_spines $wide_order
+}
+
+# Draw the parts, rails, pins, jumpers and tracks
+proc draw_cell {} {
+    start_cell
+    draw_parts
+    draw_rails
+    draw_pins
+    draw_jumpers
+    draw_tracks
+}
+
 # Stack the capacitors in rows from the given height. Each plate runs down
 # on metal4 to its own level under the row, then left to its spine, the
 # leftmost plate on the highest level so that no run crosses another

@@ -139,19 +139,9 @@ set wide {out {1.5 0.8} pg {1.0 0.4}}
 set spine_width {vin 2.0 gnd 2.0 pg 1.5 out 3.0}
 set rail_net {nfet gnd pfet vin resistor gnd}
 
-# Place the parts and plan the channels and spines
-collect_parts
-place_rows
-plan_channels
-plan_spines {vin gnd pg out}
-
-# Draw the parts, rails, pins, jumpers and tracks
-start_cell
-draw_parts
-draw_rails
-draw_pins
-draw_jumpers
-draw_tracks
+# Place and draw the rows and their channels
+plan_cell {vin gnd pg out}
+draw_cell
 
 # Place the Miller capacitor at the right edge: its bottom plate joins the
 # out spine on metal3, its top plate reaches the pg spine on metal4

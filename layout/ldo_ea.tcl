@@ -127,29 +127,18 @@ set ports {vin gnd inp inn out ready over_enable under_enable ibias iadapt}
 set probes {nready rdyn ocmp ucmp oslow uslow cmp bgood f1 f2 m1 tail}
 
 # Inner nets joined by jumpers instead of spines
-set local {f1 f2 m1 s1 s2 tail td tc pa nl fax rd rc od orc ud urc ocmp ucmp rtail rs
+set local {f1 f2 m1 s1 s2 tail td tc pa nl fax rd rc od orc ud urc rtail rs
            otail os utail us ofast ufast nset wr nlc ntc on1 un1 ready rdyn pb nb}
 
 set wide {}
 set spine_width {vin 2.0 gnd 2.0}
 set rail_net {nfet gnd pfet vin resistor gnd}
 
-# Place the parts and plan the channels and spines
-collect_parts
-place_rows
-plan_channels
-plan_spines {vin gnd}
-
-# Draw the parts, rails, pins, jumpers and tracks
-start_cell
-draw_parts
-draw_rails
-draw_pins
-draw_jumpers
-draw_tracks
+# Place and draw the rows and their channels
+plan_cell {vin gnd}
+draw_cell
 
 # Draw the guard ring of the input pair, its lower side on the gnd rail
-set pair {MNDA MN1A MN2A MNDB MNDC MN2B MN1B MNDD}
 set left [expr {[field MNDA x] - [half_width MNDA] - $pair_margin / 2.0}]
 set right [expr {[field MNDB x] + [half_width MNDB] + $pair_margin / 2.0}]
 set bottom [expr {[dict get $row_base 4] - 0.7}]
