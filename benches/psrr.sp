@@ -25,7 +25,7 @@ iload vout 0 30m
 
 * Give Newton more steps from the node sets. The stepping fallbacks end in a
 * transient op that can leave the sink on and the overshoot side disabled.
-.option itl1=500
+.option itl1=1000
 
 .control
 set num_threads=1

@@ -3,8 +3,10 @@ weatherproof-ldo line and load regulation
 .include spice/ldo.spice
 
 * supply, 0.1 ohm and 1 nH: start-up to 5.0 V, then ramps at 25 mV/us between 5.0 V and 2.3 V
-vsupply supply 0 pwl 0 0 10u 5.0 40u 5.0 148u 2.3 158u 2.3 266u 5.0 276u 5.0 384u 2.3
-+ 394u 2.3 502u 5.0 512u 5.0 620u 2.3
+* The first ramp starts at 60 us, after the 50 us start-up limit, so that a
+* slow start is not judged as a regulation error.
+vsupply supply 0 pwl 0 0 10u 5.0 60u 5.0 168u 2.3 178u 2.3 286u 5.0 296u 5.0 404u 2.3
++ 414u 2.3 522u 5.0 532u 5.0 640u 2.3
 rsupply supply supply_r 0.1
 lsupply supply_r vin 1n
 
@@ -18,18 +20,18 @@ xdut vin vout vout vref 0 ldo
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=10 m=10
 
 * load current, one value for each input ramp: 0.1, 1, 10, 30 and 50 mA
-iload vout 0 pwl 0 0 10u 0.1m 149u 0.1m 150u 1m 267u 1m 268u 10m 385u 10m 386u 30m
-+ 503u 30m 504u 50m
+iload vout 0 pwl 0 0 10u 0.1m 169u 0.1m 170u 1m 287u 1m 288u 10m 405u 10m 406u 30m
++ 523u 30m 524u 50m
 
 .control
 set num_threads=1
 save v(vout) v(vin) v(xdut.ready)
-tran 10n 620u 0 100n
+tran 10n 640u 0 100n
 
 * judge only the ramps, from 6 us after each load change
-let judged = (time ge 37u) * (time le 148u) + (time ge 156u) * (time le 266u)
-let judged = judged + (time ge 274u) * (time le 384u) + (time ge 392u) * (time le 502u)
-let judged = judged + (time ge 510u)
+let judged = (time ge 57u) * (time le 168u) + (time ge 176u) * (time le 286u)
+let judged = judged + (time ge 294u) * (time le 404u) + (time ge 412u) * (time le 522u)
+let judged = judged + (time ge 530u)
 let vout_low = vecmin(v(vout) + 10 * (1 - judged))
 let vout_high = vecmax(v(vout) - 10 * (1 - judged))
 

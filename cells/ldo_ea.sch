@@ -20,11 +20,11 @@ C {lab_pin.sym} 20 30 0 1 {name=l10 lab=pb}
 C {lab_pin.sym} -20 0 0 0 {name=l11 lab=pb}
 C {lab_pin.sym} 20 0 0 1 {name=l12 lab=vin}
 T {2 uA reference, weak inversion for matching} 70 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RCAS W=0.5 L=320 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RCAS W=0.5 L=470 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l13 lab=pb}
 C {lab_pin.sym} 400 30 0 1 {name=l14 lab=ibias}
 C {lab_pin.sym} 380 0 0 0 {name=l15 lab=gnd}
-T {about 210 kohm, sets the cascodes 0.42 V below the master gate so the adaptive folding sources stay saturated} 470 -25 0 0 0.2 0.2 {}
+T {about 320 kohm, sets the cascodes 0.63 V below the master gate, room for RFA1 and RFA2 at 2.3 V} 470 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 0 0 0 {name=MPT L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l16 lab=vin}
 C {lab_pin.sym} 820 30 0 1 {name=l17 lab=ntc}
@@ -67,18 +67,18 @@ C {lab_pin.sym} 1220 230 0 1 {name=l45 lab=s2}
 C {lab_pin.sym} 1180 200 0 0 {name=l46 lab=inn}
 C {lab_pin.sym} 1220 200 0 1 {name=l47 lab=gnd}
 T {weak inversion pair, 80 um2 each for offset} 1270 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 200 0 0 {name=MPF1 L=4 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 200 0 0 {name=MPF1 L=8 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 1 {name=l48 lab=vin}
 C {lab_pin.sym} 1620 230 0 1 {name=l49 lab=f1}
 C {lab_pin.sym} 1580 200 0 0 {name=l50 lab=pb}
 C {lab_pin.sym} 1620 200 0 1 {name=l51 lab=vin}
-T {1.5 uA, above the whole tail so no branch starves} 1670 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 200 0 0 {name=MPF2 L=4 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {1.5 uA, above the whole tail so no branch starves; 192 um2, since their mismatch set most of the light-load offset} 1670 175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 200 0 0 {name=MPF2 L=8 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 170 0 1 {name=l52 lab=vin}
 C {lab_pin.sym} 2020 230 0 1 {name=l53 lab=f2}
 C {lab_pin.sym} 1980 200 0 0 {name=l54 lab=pb}
 C {lab_pin.sym} 2020 200 0 1 {name=l55 lab=vin}
-T {1.5 uA, above the whole tail so no branch starves} 2070 175 0 0 0.2 0.2 {}
+T {1.5 uA, above the whole tail so no branch starves; 192 um2, since their mismatch set most of the light-load offset} 2070 175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=MNFA L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l56 lab=fax}
 C {lab_pin.sym} 20 430 0 1 {name=l57 lab=gnd}
@@ -91,45 +91,45 @@ C {lab_pin.sym} 420 430 0 1 {name=l61 lab=fax}
 C {lab_pin.sym} 380 400 0 0 {name=l62 lab=nl}
 C {lab_pin.sym} 420 400 0 1 {name=l63 lab=gnd}
 T {strong inversion on nl, caps the adaptive folding current near 45 uA and holds gm at 50 mA near its 30 mA value} 470 375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 400 0 0 {name=MPFA L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 820 370 0 1 {name=l64 lab=vin}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 400 0 0 {name=MPFA L=2 W=80 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 370 0 1 {name=l64 lab=sfa}
 C {lab_pin.sym} 820 430 0 1 {name=l65 lab=pa}
 C {lab_pin.sym} 780 400 0 0 {name=l66 lab=pa}
 C {lab_pin.sym} 820 400 0 1 {name=l67 lab=vin}
-T {adaptive folding diode, low Vdsat for the 0.2 V under the cascodes} 870 375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 400 0 0 {name=MPFA1 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 1 {name=l68 lab=vin}
+T {adaptive folding diode, W/L 40 for a low Vdsat under the 0.2 V drop of RFA} 870 375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 400 0 0 {name=MPFA1 L=2 W=80 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 370 0 1 {name=l68 lab=sfa1}
 C {lab_pin.sym} 1220 430 0 1 {name=l69 lab=f1}
 C {lab_pin.sym} 1180 400 0 0 {name=l70 lab=pa}
 C {lab_pin.sym} 1220 400 0 1 {name=l71 lab=vin}
-T {adaptive folding source, 1:1 with MPFA, about 1.4 times the adaptive tail} 1270 375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 400 0 0 {name=MPFA2 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1620 370 0 1 {name=l72 lab=vin}
+T {adaptive folding source, 1:1 with MPFA; its mismatch set most of the offset at 30 and 50 mA} 1270 375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 400 0 0 {name=MPFA2 L=2 W=80 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 370 0 1 {name=l72 lab=sfa2}
 C {lab_pin.sym} 1620 430 0 1 {name=l73 lab=f2}
 C {lab_pin.sym} 1580 400 0 0 {name=l74 lab=pa}
 C {lab_pin.sym} 1620 400 0 1 {name=l75 lab=vin}
-T {adaptive folding source, 1:1 with MPFA, about 1.4 times the adaptive tail} 1670 375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 400 0 0 {name=MC1 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {adaptive folding source, 1:1 with MPFA; its mismatch set most of the offset at 30 and 50 mA} 1670 375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 400 0 0 {name=MC1 L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 1 {name=l76 lab=f1}
 C {lab_pin.sym} 2020 430 0 1 {name=l77 lab=m1}
 C {lab_pin.sym} 1980 400 0 0 {name=l78 lab=ibias}
 C {lab_pin.sym} 2020 400 0 1 {name=l79 lab=vin}
-T {folding cascode, wide for headroom at 16 uA} 2070 375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 600 0 0 {name=MC2 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {folding cascode, wide so that f1 and f2 sit low enough for MPFA1 and MPFA2 at 50 mA} 2070 375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 600 0 0 {name=MC2 L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l80 lab=f2}
 C {lab_pin.sym} 20 630 0 1 {name=l81 lab=out}
 C {lab_pin.sym} -20 600 0 0 {name=l82 lab=ibias}
 C {lab_pin.sym} 20 600 0 1 {name=l83 lab=vin}
-T {folding cascode, wide for headroom at 16 uA} 70 575 0 0 0.2 0.2 {}
+T {folding cascode, wide so that f1 and f2 sit low enough for MPFA1 and MPFA2 at 50 mA} 70 575 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 600 0 0 {name=MN3 L=4 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l84 lab=m1}
-C {lab_pin.sym} 420 630 0 1 {name=l85 lab=gnd}
+C {lab_pin.sym} 420 630 0 1 {name=l85 lab=sm3}
 C {lab_pin.sym} 380 600 0 0 {name=l86 lab=m1}
 C {lab_pin.sym} 420 600 0 1 {name=l87 lab=gnd}
 T {output mirror diode, wide so m1 sits near out and the offset does not grow with iadapt} 470 575 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 600 0 0 {name=MN4 L=4 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l88 lab=out}
-C {lab_pin.sym} 820 630 0 1 {name=l89 lab=gnd}
+C {lab_pin.sym} 820 630 0 1 {name=l89 lab=sm4}
 C {lab_pin.sym} 780 600 0 0 {name=l90 lab=m1}
 C {lab_pin.sym} 820 600 0 1 {name=l91 lab=gnd}
 T {output mirror, out = I(MN1) - I(MN2), 190 um2 for matching at light load} 870 575 0 0 0.2 0.2 {}
@@ -237,18 +237,18 @@ C {lab_pin.sym} 420 1430 0 1 {name=l306 lab=gnd}
 C {lab_pin.sym} 380 1400 0 0 {name=l307 lab=nl}
 C {lab_pin.sym} 420 1400 0 1 {name=l308 lab=gnd}
 T {long diode, holds nl near 1.6 V for the limiter} 470 1375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1400 0 0 {name=MPTA L=2 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 820 1370 0 1 {name=l309 lab=vin}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1400 0 0 {name=MPTA L=2 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 1370 0 1 {name=l309 lab=sta}
 C {lab_pin.sym} 820 1430 0 1 {name=l310 lab=tc}
 C {lab_pin.sym} 780 1400 0 0 {name=l311 lab=pa}
 C {lab_pin.sym} 820 1400 0 1 {name=l312 lab=vin}
-T {adaptive tail from the capped folding diode, 0.75 of MPFA1} 870 1375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1400 0 0 {name=MPTAC L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {adaptive tail from the capped folding diode, 0.75 of MPFA1, degenerated like it} 870 1375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1400 0 0 {name=MPTAC L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 1370 0 1 {name=l313 lab=tc}
 C {lab_pin.sym} 1220 1430 0 1 {name=l314 lab=td}
 C {lab_pin.sym} 1180 1400 0 0 {name=l315 lab=ibias}
 C {lab_pin.sym} 1220 1400 0 1 {name=l316 lab=vin}
-T {cascode, same Vsd as MPFA1 so the tail keeps its ratio to the folding sources} 1270 1375 0 0 0.2 0.2 {}
+T {cascode, same size as MC1 so MPTA sees the Vsd of MPFA1 and the tail keeps its ratio} 1270 1375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1400 0 0 {name=MNTD L=2 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 1370 0 1 {name=l317 lab=td}
 C {lab_pin.sym} 1620 1430 0 1 {name=l318 lab=gnd}
@@ -315,18 +315,18 @@ C {lab_pin.sym} 1200 1770 0 1 {name=lROt lab=os}
 C {lab_pin.sym} 1200 1830 0 1 {name=lROb lab=otail}
 C {lab_pin.sym} 1180 1800 0 0 {name=lROw lab=gnd}
 T {about 65 kohm, 16 mV at 0.25 uA; with the mirror and inverter the trip is 0.98 vref} 1270 1775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1800 0 0 {name=MPO1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1800 0 0 {name=MPO1 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 1770 0 1 {name=lMPO1t lab=vin}
 C {lab_pin.sym} 1620 1830 0 1 {name=lMPO1b lab=od}
 C {lab_pin.sym} 1580 1800 0 0 {name=lMPO1g lab=od}
 C {lab_pin.sym} 1620 1800 0 1 {name=lMPO1w lab=vin}
-T {comparator mirror diode, L=4 as in the ready comparator} 1670 1775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 1800 0 0 {name=MPO2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {comparator mirror diode, 64 um2, since the mirror set most of the spread of the lower edge} 1670 1775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 1800 0 0 {name=MPO2 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 1770 0 1 {name=lMPO2t lab=vin}
 C {lab_pin.sym} 2020 1830 0 1 {name=lMPO2b lab=orc}
 C {lab_pin.sym} 1980 1800 0 0 {name=lMPO2g lab=od}
 C {lab_pin.sym} 2020 1800 0 1 {name=lMPO2w lab=vin}
-T {ocmp rises once fb is above the lower window edge} 2070 1775 0 0 0.2 0.2 {}
+T {same size as MPO1, ocmp rises once fb is above the lower window edge} 2070 1775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2000 0 0 {name=MPOC L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=lMPOCt lab=orc}
 C {lab_pin.sym} 20 2030 0 1 {name=lMPOCb lab=ocmp}
@@ -356,18 +356,18 @@ C {lab_pin.sym} 1620 2030 0 1 {name=lMNU2b lab=utail}
 C {lab_pin.sym} 1580 2000 0 0 {name=lMNU2g lab=inp}
 C {lab_pin.sym} 1620 2000 0 1 {name=lMNU2w lab=gnd}
 T {vref side, 16 um2 like the ready pair} 1670 1975 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 2000 0 0 {name=MPU1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 2000 0 0 {name=MPU1 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 1970 0 1 {name=lMPU1t lab=vin}
 C {lab_pin.sym} 2020 2030 0 1 {name=lMPU1b lab=ud}
 C {lab_pin.sym} 1980 2000 0 0 {name=lMPU1g lab=ud}
 C {lab_pin.sym} 2020 2000 0 1 {name=lMPU1w lab=vin}
-T {mirror diode on the vref side, so ucmp is high inside the window} 2070 1975 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2200 0 0 {name=MPU2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {mirror diode on the vref side, so ucmp is high inside the window; 64 um2 for matching} 2070 1975 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2200 0 0 {name=MPU2 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 2170 0 1 {name=lMPU2t lab=vin}
 C {lab_pin.sym} 20 2230 0 1 {name=lMPU2b lab=urc}
 C {lab_pin.sym} -20 2200 0 0 {name=lMPU2g lab=ud}
 C {lab_pin.sym} 20 2200 0 1 {name=lMPU2w lab=vin}
-T {ucmp stays high while fb is below the upper window edge} 70 2175 0 0 0.2 0.2 {}
+T {same size as MPU1, ucmp stays high while fb is below the upper window edge} 70 2175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2200 0 0 {name=MPUC L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 2170 0 1 {name=lMPUCt lab=urc}
 C {lab_pin.sym} 420 2230 0 1 {name=lMPUCb lab=ucmp}
@@ -476,3 +476,33 @@ C {lab_pin.sym} 420 2830 0 1 {name=lMNUN2b lab=gnd}
 C {lab_pin.sym} 380 2800 0 0 {name=lMNUN2g lab=uslow}
 C {lab_pin.sym} 420 2800 0 1 {name=lMNUN2w lab=gnd}
 T {pulls the enable low once the slow node leaves the window side} 470 2775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 3000 0 0 {name=RFA W=1 L=18 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2970 0 1 {name=lRFAt lab=vin}
+C {lab_pin.sym} 0 3030 0 1 {name=lRFAb lab=sfa}
+C {lab_pin.sym} -20 3000 0 0 {name=lRFAw lab=gnd}
+T {about 6 kohm, 0.2 V at the 33 uA of 50 mA; keeps MPFA1 and MPFA2 matched to the diode} 70 2975 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 3000 0 0 {name=RFA1 W=1 L=18 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 2970 0 1 {name=lRFA1t lab=vin}
+C {lab_pin.sym} 400 3030 0 1 {name=lRFA1b lab=sfa1}
+C {lab_pin.sym} 380 3000 0 0 {name=lRFA1w lab=gnd}
+T {about 6 kohm, degeneration cuts the mismatch of MPFA1 against MPFA2 by about two} 470 2975 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 3000 0 0 {name=RFA2 W=1 L=18 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 2970 0 1 {name=lRFA2t lab=vin}
+C {lab_pin.sym} 800 3030 0 1 {name=lRFA2b lab=sfa2}
+C {lab_pin.sym} 780 3000 0 0 {name=lRFA2w lab=gnd}
+T {about 6 kohm, degeneration cuts the mismatch of MPFA1 against MPFA2 by about two} 870 2975 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 3000 0 0 {name=RTA W=1 L=24 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 2970 0 1 {name=lRTAt lab=vin}
+C {lab_pin.sym} 1200 3030 0 1 {name=lRTAb lab=sta}
+C {lab_pin.sym} 1180 3000 0 0 {name=lRTAw lab=gnd}
+T {about 8 kohm, 4/3 of RFA for the 0.75 current of MPTA} 1270 2975 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 3000 0 0 {name=RM3 W=1 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 2970 0 1 {name=lRM3t lab=sm3}
+C {lab_pin.sym} 1600 3030 0 1 {name=lRM3b lab=gnd}
+C {lab_pin.sym} 1580 3000 0 0 {name=lRM3w lab=gnd}
+T {about 2.7 kohm, 65 mV at the 24 uA of 50 mA; more lifts m1 above out and the offset grows with iadapt until the loop gain turns negative} 1670 2975 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 3000 0 0 {name=RM4 W=1 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 2970 0 1 {name=lRM4t lab=sm4}
+C {lab_pin.sym} 2000 3030 0 1 {name=lRM4b lab=gnd}
+C {lab_pin.sym} 1980 3000 0 0 {name=lRM4w lab=gnd}
+T {about 2.7 kohm, 65 mV at the 24 uA of 50 mA; more lifts m1 above out and the offset grows with iadapt until the loop gain turns negative} 2070 2975 0 0 0.2 0.2 {}
