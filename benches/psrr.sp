@@ -17,8 +17,9 @@ xdut vin vout vout vref 0 ldo
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=10 m=10
 iload vout 0 30m
 
-* start the operating point from the regulating state, ready latch set and the
-* transient paths idle; without the last four the solver can settle with the sink on
+* start the operating point from the regulating state, ready latch set, the
+* transient paths idle and the window comparator inside its window; without the
+* buffer nodes the solver can settle with the sink on
 .nodeset v(vout)=1.8 v(xdut.fb)=1.2 v(xdut.xea.nready)=0 v(xdut.ready)={vdd} v(xdut.over_enable)={vdd} v(xdut.under_enable)={vdd}
 + v(xdut.xbuf.a0)={vdd} v(xdut.xbuf.sd)=0 v(xdut.xbuf.y0)=0 v(xdut.xbuf.fd)={vdd}
 + v(xdut.xea.rdyn)=0 v(xdut.xea.ocmp)={vdd} v(xdut.xea.ucmp)={vdd} v(xdut.xea.oslow)=0 v(xdut.xea.uslow)=0

@@ -114,6 +114,85 @@ Ready threshold moved with temperature
    ``cmp`` cures that. The threshold is 0.941 to 0.962 vref at every corner
    and both supplies.
 
+Enables led ready
+   The first window gate took ``nready`` directly, and at 5.0 V the enables
+   rose a few per cent of the supply ahead of ``ready`` on the same edge
+   (``ea``, 13 % at ss_hot and ff_hot). MPRI and MNRI now give a local inverse
+   of ``ready``, so the enables follow it.
+
+Ready threshold read 0.725 at ss_cold
+   With the window comparators in place, the leaf bench read the ``ready``
+   threshold as 0.725 ``vref`` at ss_cold and 2.3 V. The 100 ns maximum step let
+   the latch flip on the 0.2 V/us feedback step, and a 20 ns step gave 0.959.
+   The bench now steps at most 50 ns.
+
+Window edges read late on a slow sweep
+   Near its trip the comparator output integrates a few nA, so a 1 mV/us sweep
+   reads each edge 2 to 3 mV late in the direction of the sweep. The bench
+   judges both edges against the rows.
+
+Loop operating point with the window comparator
+   Gmin and source stepping failed at ss_cold and ff_cold, 5.0 V, and the
+   transient fallback landed at 0.62 to 1.59 V with the overshoot side
+   disabled, because the feedback sat below the window.
+   ``loop`` and ``psrr`` now set the comparator nodes, allow Newton 1000
+   iterations from the node sets and stop when an enable is clear.
+
+Brownout at 5.0 V
+   A dip of the supply to 2.0 V at 50 mA and a return at 0.5 V/us left the
+   output below 1.746 V for 6.5 to 7.7 us at every corner at 5.0 V with the
+   enables equal to ``ready`` (``brownout``, 7.7 us at ss_hot), and 6.5 to
+   7.5 us with the window comparator. With every overshoot path held off the
+   output still sits about 70 mV low for the 6 us of the return, because the
+   gate of the pull-up MPO lags the rising supply through its RC bias and MPO
+   pushes 17.7 uA into ``pg`` against 5.1 uA at rest (ff_hot). A ten times
+   faster RC leaves the output 60 mV high instead. The fix belongs to the
+   buffer, so the row stays in ``signoff/pending``. At 2.3 V the output holds
+   1.77 V or more at 2.0 V and recovers within 0.6 us with or without the
+   window comparator. With the dip taken to 1.8 V (output at 1.58 V, ss_hot,
+   2.3 V) the sink held the output below 1.746 V for 2.76 us after the return
+   with the enables equal to ``ready`` and 2.42 us with the window comparator,
+   the rest being the loop's own undershoot after the return.
+
+Start-up overshoot with the window comparator
+   The overshoot side now waits until the feedback has stayed above 0.98
+   ``vref`` for the comparator's response, so the start-up overshoot at ff_hot,
+   0.1 mA and 5.0 V rose from 61.7 to 80.5 mV (``startup``), within the 180 mV
+   row.
+
+Offset spread of the folding sources
+   With 30 fixed-seed samples the input offset sigma was 3.8 mV at 0.1 mA and
+   6.4 to 6.8 mV at 30 and 50 mA (``ea``, tt). Four times the area on one group
+   at a time showed that MPF1 and MPF2 set about 3.5 mV at light load, and
+   MPFA1, MPFA2 and the output mirror most of the rest at 30 and 50 mA; the
+   pair set under 1 mV. MPF1 and MPF2 now have four times the area. The
+   adaptive folding family (MPFA, MPFA1, MPFA2, MPTA) is twice as wide with
+   source resistors of 0.2 V at 50 mA, RCAS takes 0.63 V and MC1 and MC2 are
+   wider, so MPFA1 keeps 64 mV over its saturation voltage at ss_cold, 2.3 V
+   and 50 mA. The largest offset over load now has a sigma of 4.4 mV at tt and
+   4.9 mV at ss_hot, against 7.4 mV at tt and 7.0 mV at 50 mA at ss_hot, and
+   the output sigma at ss_hot fell from 13.8 to 10.6 mV (``regulation``). The
+   light-load output is still the widest (10.6 mV against 5.5 to 7.3 mV at 10
+   and 50 mA) and sits about 20 mV high at 5.0 V. The amplifier's own
+   light-load offset sigma is 2.2 mV at the input, so most of that comes from
+   outside it, where a current error at ``in`` meets only 8 uS of amplifier gm.
+
+Degenerated output mirror turned the loop gain negative
+   8 kohm under MN3 and MN4 lifted ``m1`` 0.4 V above ``out`` at 50 mA, so the
+   systematic output current grew with ``iadapt``, and ``loop`` failed at
+   50 mA at four corners, at tt and 2.3 V with a negative loop gain at 10 Hz.
+   RM3 and RM4 are now 2.7 kohm. The phase margin is 62.8 deg at worst
+   (ff_cold, 50 mA, 5.0 V), against 67.4 deg before the window comparator and
+   the degeneration.
+
+Regulation judged a slow start
+   One of 30 samples at ss_cold started in 38.7 us at 5.0 V, so ``ready`` was
+   still clear when the judged window of ``regulation`` opened at 37 us. The
+   first ramp now starts at 60 us, after the 50 us start-up limit. The start at
+   5.0 V is slow (25.4 us at ss_cold and 0.1 mA) for the reason of the brownout
+   above: during the ramp MPO pushes 10 to 17 uA into ``pg`` while the buffer,
+   driven by the amplifier's 1 uA tail, pulls only 3 to 6 uA.
+
 Buffer and transient paths
 --------------------------
 

@@ -88,8 +88,8 @@ run that ends in SIGNOFF OPEN has met everything except the items listed in
 |---|---|---|
 | `ldo` (`spice/ldo.spice`) | `vin vout vsense vref gnd` | top level and the wire loads between blocks; tie `vsense` to `vout` at the load |
 | `ldo_bias` | `vin gnd ib_ea ib_buf` | self-biased beta multiplier on res_high_po with Vgs/R compensation and start-up, two 2 uA sinks |
-| `ldo_ea` | `vin gnd inp inn out ready ibias iadapt` | folded cascode with an NMOS pair and a current output, adaptive tail and folding current, `ready` comparator and latch |
-| `ldo_buffer` | `vin gnd in pg out sense ready ibias iadapt` | class-AB current amplifier into `pg`, Cm from `pg` to `out`, 1/200 load replica, four transient paths held off until `ready` |
+| `ldo_ea` | `vin gnd inp inn out ready over_enable under_enable ibias iadapt` | folded cascode with an NMOS pair and a current output, adaptive tail and folding current, `ready` comparator and latch, slow window comparator that enables the overshoot paths above 0.98 `vref` and the undershoot paths below 1.02 `vref` |
+| `ldo_buffer` | `vin gnd in pg out sense over_enable under_enable ibias iadapt` | class-AB current amplifier into `pg`, Cm from `pg` to `out`, 1/200 load replica, four transient paths held off until `ready` |
 | `ldo_pass` | `vin pg out` | pfet_g5v0d10v5, nine instances of W = 500 um, L = 0.5 um in 50 fingers |
 | `ldo_divider` | `top fb gnd` | six res_high_po units, 1 : 2, about 6 uA |
 
@@ -110,9 +110,10 @@ cap_mim_m3_1 and a current source with 300 ns edges.
 | `psrr` | AC on the supply at 30 mA | `psrr_10k_db`, `psrr_1m_db` |
 | `dropout` | supply ramp down from 3.3 V at 50 mA | `dropout_mv` |
 | `startup` | 10 us supply ramp, resistive load | `startup_us`, `bias_settle_us`, `overshoot_mv` |
+| `brownout` | supply dip to 2.0 V and back at 0.5 V/us, 50 mA resistive load | `recovery_us`, `overshoot_mv`, `sag_v` |
 | `ground_current` | idle current at the end of a transient, 0.1 mA | `iq_ua` |
 | `bias` | supply ramp and sweep of the bias cell | `ib_min_ua`, `ib_max_ua`, `bias_settle_us` |
-| `ea` | amplifier alone | `gm_us`, `gm30_us`, `offset_mv`, `ready_ratio`, `ready_holds` |
+| `ea` | amplifier alone | `gm_us`, `gm30_us`, `offset_mv`, `ready_ratio`, `ready_holds`, `over_ratio`, `under_ratio`, `window_response_ns`, `enables_wait` |
 | `buffer` | buffer alone, `pg` held | `gain`, `ipd_max_ua`, `ipu_max_ua`, `g1_us` |
 | `paths` | steps and ramps on `sense` | feed, sink, pull-down and pull-up currents, idle currents, release times, high-pass time constants |
 | `pass` | pass device alone | `id_dropout_ma`, `cgate_pf` |
