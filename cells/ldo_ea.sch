@@ -237,7 +237,7 @@ C {lab_pin.sym} 420 1430 0 1 {name=l306 lab=gnd}
 C {lab_pin.sym} 380 1400 0 0 {name=l307 lab=nl}
 C {lab_pin.sym} 420 1400 0 1 {name=l308 lab=gnd}
 T {long diode, holds nl near 1.6 V for the limiter} 470 1375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1400 0 0 {name=MPTA L=2 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1400 0 0 {name=MPTA L=2 W=60 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 1370 0 1 {name=l309 lab=sta}
 C {lab_pin.sym} 820 1430 0 1 {name=l310 lab=tc}
 C {lab_pin.sym} 780 1400 0 0 {name=l311 lab=pa}

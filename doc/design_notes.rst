@@ -530,6 +530,20 @@ Comparator and latch nodes slowed by their wiring
    ``out`` carries 15 fF of wiring, ``f1`` 37 fF, ``f2`` 32 fF and ``m1``
    41 fF.
 
+Drawing behind the lower-spread schematic
+   After the folding sources, the adaptive folding family and the output
+   mirror were resized and degenerated, LVS found 8 resistors in the layout
+   against 14 in the schematic, six nets fewer (``sfa``, ``sfa1``, ``sfa2``,
+   ``sta``, ``sm3``, ``sm4``) and the sources of MPFA, MPFA1, MPFA2, MPTA, MN3
+   and MN4 on the rails. With separate source nets, MPFA1 and MPFA2 can no
+   longer share diffusion, and neither can MN3 and MN4. Each is now drawn in
+   two halves as ABBA (two 20 um fingers for each half of MPFA1 and MPFA2, one
+   24 um finger for each half of MN3 and MN4), and the six source resistors
+   stand in the top row, with RFA1 and RFA2 mirrored between RM3 and RM4.
+   MPTA (W = 60 um) is drawn as two 30 um fingers, in the same model bin, and
+   the schematic has nf = 2 for it. RCAS is twenty segments of 32.43 um, and
+   RO and RU are two of 16.56 um.
+
 Benches
 -------
 
