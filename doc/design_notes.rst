@@ -544,6 +544,62 @@ Drawing behind the lower-spread schematic
    the schematic has nf = 2 for it. RCAS is twenty segments of 32.43 um, and
    RO and RU are two of 16.56 um.
 
+Ready latch lost to capacitive division during the supply ramp
+   With the comparators at 2 uA, the window response at tt met its row on the
+   drawn cell (777 to 937 ns), but the enables still rose early
+   (``enable_early`` 0.32 to 0.33 at every supply). Probing a copy of the
+   bench showed the cause below 1.15 V of supply, where every latch device is
+   below threshold and each node follows the ramp by its capacitive division.
+   CRST lifted ``nready`` to only 0.56 of the supply against 0.92 on the
+   schematic, so ``ready`` sat at 0.3 of the supply, ``rdyn`` lagged, and MPON1
+   and MPUN1 drove the enables to a third of the supply. Removing the wiring
+   capacitance of ``nready``, ``ready`` or ``rdyn`` alone in the extracted
+   netlist cleared it. On the schematic, 40 fF from ``nready`` to gnd together
+   with 15 fF on ``rdyn`` did the same, while either alone did not.
+   The second and third rows now stand in columns, each comparator's nfets
+   under its pfets, with the latch and the enable gates at the right end.
+   CRST has a capacitor row of its own, the ``nready`` spine stands last,
+   beside ``vin``, and the ``ready`` spine beside ``gnd``. ``ocmp`` and
+   ``ucmp`` are joined by jumpers. The wiring of ``build/extracted/ldo_ea.spice``
+   in fF, summed over every capacitor on the net, is given below. The
+   coupling between ``nready`` and ``ready`` fell from 23.7 to 5.8 fF.
+
+   ============== ======== ======== ========== ========= ========
+   fF             ``ocmp`` ``ucmp`` ``nready`` ``ready`` ``rdyn``
+   ============== ======== ======== ========== ========= ========
+   before         41.5     33.9     78.7       68.8      31.5
+   now            12.6     12.3     36.8       37.1      20.8
+   ============== ======== ======== ========== ========= ========
+
+   ``ea`` now meets both rows at tt (``enable_early`` 0.002 to 0.015, window
+   response 709 to 870 ns) and meets ``enables_wait`` at ss_hot. Two rows stay
+   open on the drawn cell. At ff_cold the latch still resolves only at about
+   1.04 V of supply, just after the bench starts to judge at 1 V, and
+   ``enable_early`` is 0.31 at 2.3 and 5.0 V (0.0001 to 0.0008 on the
+   schematic). At ss_hot and 5.0 V the falling window edges take 1221 ns
+   (1082 ns on the schematic), mostly the delay of RDO and CDO, whose plate
+   carries about 85 fF of wiring on ``oslow`` and ``uslow``.
+
+Loop operating point with both comparator outputs on jumpers
+   With the columns in place and the over comparator left of the under one,
+   jumpers on both ``ocmp`` and ``ucmp`` made ``loop`` at ss_cold and 5.0 V
+   fall back to a transient operating point that did not regulate (0.09 V at
+   0.1 mA, and an enable clear at 1 mA), as the earlier jumper attempt did.
+   Either net alone on a jumper converged. The extracted devices, with their
+   junction areas, were the same as with both nets on spines, so only the
+   order of the netlist moved Newton's path from the node sets. With the over
+   comparator right of the under one, both jumpers converge at every ``loop``
+   point at ss_cold. That operating point stays
+   fragile, so ``loop`` at ss_cold must be rerun after every change to the
+   drawn amplifier.
+
+Vias of one net too close on a shared track
+   Once the comparator columns lined up, an upward and a downward ``ocmp``
+   pin met on one shared track 0.4 um apart, and their two via2 cuts broke
+   the 0.2 um via2 spacing (KLayout via2.2 and Magic). The later pin now lands
+   on the earlier pin's via through the metal3 join whenever the two are
+   closer than 0.48 um.
+
 Benches
 -------
 

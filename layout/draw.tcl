@@ -482,8 +482,9 @@ proc free_x {net low high} {
 
 # Choose the nets that need a spine (rails, ports, capacitor plates, wide
 # nets and nets on several tracks), join local nets by jumpers instead,
-# and order the spines: narrow nets first, then the given wide ones
-proc plan_spines {wide_order} {
+# and order the spines: narrow nets first, then the given ones (the wide
+# spines and any narrow net that should stand among them)
+proc plan_spines {outer_order} {
     global ports capacitors track_count local spine_width right_edge
     global spine_nets jumpers spine_order spine_x spine_right
     set spine_nets {vin gnd}
@@ -515,9 +516,9 @@ proc plan_spines {wide_order} {
 
     set spine_order {}
     foreach net [lsort $spine_nets] {
-        if {![dict exists $spine_width $net]} {lappend spine_order $net}
+        if {![dict exists $spine_width $net] && $net ni $outer_order} {lappend spine_order $net}
     }
-    lappend spine_order {*}$wide_order
+    lappend spine_order {*}$outer_order
     set x [expr {$right_edge + 1.0}]
     foreach net $spine_order {
         set width [expr {[dict exists $spine_width $net] ? [dict get $spine_width $net] : 0.4}]
@@ -745,16 +746,20 @@ proc draw_pins {} {
         set width [pin_width $net]
         via2 $x $y
         wire metal3 $width $x $y $x $track
-        via2 $x $track
         extend $net [list $zone $direction] $x
 
-        # Join the ends of one net that meet on a shared track from both sides
+        # Join the ends of one net that meet on a shared track from both
+        # sides. Closer than the via2 spacing allows, the later end lands on
+        # the earlier one's via instead of its own.
+        set own_via 1
         foreach end $ends {
             lassign $end other other_x other_track
             if {$other eq $net && $other_track == $track && abs($other_x - $x) < 1.0} {
                 wire metal3 0.4 $other_x $track $x $track
+                if {abs($other_x - $x) < 0.48} {set own_via 0}
             }
         }
+        if {$own_via} {via2 $x $track}
         lappend ends [list $net $x $track]
     }
 }
@@ -812,11 +817,11 @@ proc draw_tracks {} {
 }
 
 # Place the parts and plan the channels and spines
-proc plan_cell {wide_order} {
+proc plan_cell {outer_order} {
     collect_parts
     place_rows
     plan_channels
-    plan_spines $wide_order
+    plan_spines $outer_order
 }
 
 # Draw the parts, rails, pins, jumpers and tracks

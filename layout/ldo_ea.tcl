@@ -111,26 +111,30 @@ set chains {
 }
 
 # Capacitors at the right edge, row by row from the bottom: side, top plate
-# net, bottom plate net
+# net, bottom plate net. CRST has a row of its own, which shortens the
+# nready spine.
 set capacitors {
     {CDO 24.5 oslow gnd  CDU 24.5 uslow gnd}
-    {CBG 22.4 bgood gnd  CRDY 10 cmp gnd  CRST 5 vin nready}
+    {CBG 22.4 bgood gnd  CRDY 10 cmp gnd}
+    {CRST 5 vin nready}
 }
 
 # Rows from the bottom edge. The comparators stand over their resistors in
-# the first three rows. The folding sources, cascodes, output mirror and
-# input pair are at the right of the upper rows, and the free space at the
-# left of those rows takes larger current sources. The halves of MPFA1 and
-# MPFA2 and of MN3 and MN4 stand as ABBA, and their source resistors as a
-# mirrored group in the top row. The numbers keep room for the pair's guard
-# ring.
+# the first three rows, each with its nfets under its pfets, and the ready
+# latch and the enable gates stand at the right end, next to their spines.
+# The numbers in the second row keep those columns. The folding sources,
+# cascodes, output mirror and input pair are at the right of the upper rows,
+# and the free space at the left of those rows takes larger current sources.
+# The halves of MPFA1 and MPFA2 and of MN3 and MN4 stand as ABBA, and their
+# source resistors as a mirrored group in the top row. The numbers in the
+# upper rows keep room for the pair's guard ring.
 set pair_margin 2.5
 set rows [list \
     resistor {RCAS RRDY RO RU RDO RDU} \
-    nfet {MNLD MNFA MNFL MNRT MNR1 MNR2 MNS MNSB MNH MNI MNRI MNOT MNO1 MNO2
-          MNOI MNON1 MNON2 MNUT MNU1 MNU2 MNUI MNUN1 MNUN2} \
-    pfet {MPL MPLC MPB MPT MPTC MPBG MPW2 MPW1 MPI MPRI MPRM MPRC MPOM MPOC
-          MPOI MPON1 MPON2 MPUM MPUC MPUI MPUN1 MPUN2} \
+    nfet {MNLD MNFA MNFL MNRT MNR1 MNR2 5 MNUT MNU2 MNU1 MNUI 9 MNOT MNO1 MNO2
+          MNOI 34.5 MNON2 MNON1 MNUN1 MNUN2 MNRI MNI MNH MNSB MNS} \
+    pfet {MPL MPLC MPB MPT MPTC MPBG MPRM MPRC MPUM MPUC MPUI MPOM MPOC MPOI
+          MPW2 MPW1 MPON2 MPON1 MPUN1 MPUN2 MPRI MPI} \
     pfet {MPTA MPTAC MPFA MPFA1A MPFA2A MPFA2B MPFA1B MPFM MC1 MC2} \
     nfet [list MNB MNT MNTM MN3A MN4A MN4B MN3B $pair_margin MNDA MN1A MN2A MNDB $pair_margin] \
     nfet [list RTA RFA RM3 RFA1 RFA2 RM4 RS1 RS2 $pair_margin MNDC MN2B MN1B MNDD $pair_margin]]
@@ -139,16 +143,19 @@ set ports {vin gnd inp inn out ready over_enable under_enable ibias iadapt}
 set probes {nready rdyn ocmp ucmp oslow uslow cmp bgood f1 f2 m1 tail}
 
 # Inner nets joined by jumpers instead of spines
-set local {f1 f2 m1 s1 s2 tail td tc pa nl fax rd rc od orc ud urc rtail rs
-           sfa sfa1 sfa2 sta sm3 sm4
-           otail os utail us ofast ufast nset wr nlc ntc on1 un1 ready rdyn pb nb}
+set local {f1 f2 m1 s1 s2 tail td tc pa nl fax rd rc od orc ud urc ocmp ucmp
+           rtail rs sfa sfa1 sfa2 sta sm3 sm4 otail os utail us ofast ufast
+           nset wr nlc ntc on1 un1 ready rdyn pb nb}
 
 set wide {}
 set spine_width {vin 2.0 gnd 2.0}
 set rail_net {nfet gnd pfet vin resistor gnd}
 
-# Place and draw the rows and their channels
-plan_cell {vin gnd}
+# Place and draw the rows and their channels. The ready latch starts from
+# the share of the rising supply that CRST couples onto nready, and wiring
+# to other nets lowers that share, so the nready spine stands last, beside
+# vin, and the ready spine beside gnd.
+plan_cell {ready gnd vin nready}
 draw_cell
 
 # Draw the guard ring of the input pair, its lower side on the gnd rail
