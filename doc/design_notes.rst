@@ -593,6 +593,15 @@ Loop operating point with both comparator outputs on jumpers
    fragile, so ``loop`` at ss_cold must be rerun after every change to the
    drawn amplifier.
 
+Output spread wider on the drawn amplifier
+   With 30 mismatch samples at ss_hot (``regulation``), the extracted core
+   gives an output sigma of 12.2 mV and a high 3-sigma output of 1.859 V,
+   against 10.2 mV and 1.850 V on the schematic, so the 1.854 V row is missed.
+   The drawn halves of MPFA1, MPFA2, MN3 and MN4 and the input pair are
+   separate instances, each with its own mismatch draw, which is one
+   candidate. The cause is not found yet, and the row is in
+   ``signoff/pending``.
+
 Vias of one net too close on a shared track
    Once the comparator columns lined up, an upward and a downward ``ocmp``
    pin met on one shared track 0.4 um apart, and their two via2 cuts broke
