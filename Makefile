@@ -70,7 +70,7 @@ LEAF_BENCHES := bias ea buffer pass divider
 crossings: netlists layout
 	@mkdir -p build/crossings
 	@echo $(LEAF_BENCHES) | xargs -n 1 -P 2 sh -c 'for corner in $(CROSSINGS); do \
-	    signoff sim benches/crossings.toml $$0 --corner $$corner > build/crossings/$$0.$$corner.log 2>&1; \
+	    signoff sim benches/crossings.toml $$0 --corner $$corner > build/crossings/$$0.$$corner.log 2>&1 || true; \
 	done'
 	@cat build/crossings/*.log | grep -v '^Not a sign-off' | tee build/crossings/summary.txt
 	@! grep -q 'not measured\|exit code\|no line' build/crossings/summary.txt

@@ -608,6 +608,40 @@ Vias of one net too close on a shared track
    the 0.2 um via2 spacing (KLayout via2.2 and Magic). The later pin now lands
    on the earlier pin's via through the metal3 join whenever the two are
    closer than 0.48 um.
+Corner crossings
+----------------
+
+``make crossings`` runs each leaf's short bench (``bias``, ``ea``, ``buffer``,
+``pass``, ``divider``) once at the crossings that the specification's ranges
+allow and CI does not run: slow devices with low passives (ss_low_passives:
+125 C, 2.3 V), fast devices with high passives (ff_high_passives: -40 C,
+5.0 V), slow and cold at 5.0 V (ss_cold_5v0), fast and hot at 2.3 V
+(ff_hot_2v3), and ss_cold and ff_hot themselves. The corners are in
+``benches/crossings.toml``. The run below was made on commit ad52b7d with the
+three core cells extracted. Rows that name other corners are printed there
+too, and only those that bind at the crossing are listed.
+
+========================= ================ ======================================
+Block, figure              Crossing         Result
+========================= ================ ======================================
+bias, highest current      ss_low_passives  2.544 uA against at most 2.5, missed
+bias, lowest current       ff_high_passives 1.647 uA, met (at least 1.5)
+amplifier, light-load gm   ff_high_passives 13.4 uS (budgeted at ff_hot only: 8.7)
+amplifier, window edges    every crossing   0.972 to 0.984 and 1.016 to 1.028, met
+amplifier, enables wait    ss_cold,         0, missed: an enable rose with 0.29 to
+                           ss_cold_5v0,     0.31 of the supply before ``ready``
+                           ff_high_passives on the extracted cell
+buffer, gain K             every crossing   1.85 to 1.91, met
+buffer, g1                 every crossing   0.30 to 0.59 uS (budget at ss_hot)
+pass, current at dropout   every crossing   90.9 mA or more, met
+divider, ratio             every crossing   0.66667, met
+========================= ================ ======================================
+
+The bias cell's highest current at ss_low_passives is listed in
+``signoff/pending``: the Vgs/R compensation leaves the low-resistance, hot
+case 2 % above its bound. The light-load gm at ff_high_passives raises the
+light-load unity-gain frequency at that crossing; the loop bench was not run
+there.
 
 Benches
 -------
