@@ -310,11 +310,11 @@ C {lab_pin.sym} 820 1830 0 1 {name=lMNO2b lab=os}
 C {lab_pin.sym} 780 1800 0 0 {name=lMNO2g lab=inp}
 C {lab_pin.sym} 820 1800 0 1 {name=lMNO2w lab=gnd}
 T {vref side, RO in its source} 870 1775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1800 0 0 {name=RO W=0.69 L=33.12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 1800 0 0 {name=RO W=0.69 L=29.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1770 0 1 {name=lROt lab=os}
 C {lab_pin.sym} 1200 1830 0 1 {name=lROb lab=otail}
 C {lab_pin.sym} 1180 1800 0 0 {name=lROw lab=gnd}
-T {about 16 kohm, 16 mV at 1 uA; with the mirror and inverter the trip is 0.98 vref} 1270 1775 0 0 0.2 0.2 {}
+T {about 14 kohm, 14 mV at 1 uA; with the mirror and inverter the trip is 0.98 vref} 1270 1775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1800 0 0 {name=MPO1 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 1770 0 1 {name=lMPO1t lab=vin}
 C {lab_pin.sym} 1620 1830 0 1 {name=lMPO1b lab=od}
@@ -345,11 +345,11 @@ C {lab_pin.sym} 820 2030 0 1 {name=lMNU1b lab=us}
 C {lab_pin.sym} 780 2000 0 0 {name=lMNU1g lab=inn}
 C {lab_pin.sym} 820 2000 0 1 {name=lMNU1w lab=gnd}
 T {fb side of the upper window comparator, RU in its source} 870 1975 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 2000 0 0 {name=RU W=0.69 L=33.12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 2000 0 0 {name=RU W=0.69 L=29.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1970 0 1 {name=lRUt lab=us}
 C {lab_pin.sym} 1200 2030 0 1 {name=lRUb lab=utail}
 C {lab_pin.sym} 1180 2000 0 0 {name=lRUw lab=gnd}
-T {about 16 kohm, 16 mV at 1 uA; with the mirror and inverter the trip is 1.02 vref} 1270 1975 0 0 0.2 0.2 {}
+T {about 14 kohm, 14 mV at 1 uA; with the mirror and inverter the trip is 1.02 vref} 1270 1975 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 2000 0 0 {name=MNU2 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 1970 0 1 {name=lMNU2t lab=ud}
 C {lab_pin.sym} 1620 2030 0 1 {name=lMNU2b lab=utail}
@@ -403,10 +403,10 @@ C {lab_pin.sym} 0 2370 0 1 {name=lRDOt lab=oslow}
 C {lab_pin.sym} 0 2430 0 1 {name=lRDOb lab=ofast}
 C {lab_pin.sym} -20 2400 0 0 {name=lRDOw lab=gnd}
 T {about 680 kohm, 0.7 us with the 1 pF below} 70 2375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2400 0 0 {name=CDO model=cap_mim_m3_1 W=24.5 L=24.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2400 0 0 {name=CDO model=cap_mim_m3_1 W=23.2 L=23.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 2370 0 1 {name=lCDOt lab=oslow}
 C {lab_pin.sym} 400 2430 0 1 {name=lCDOb lab=gnd}
-T {1.2 pF; the enable follows the window 0.48 to 1.08 us later on the schematic, longer than the 0.3 to 0.35 us a load step spends outside it} 470 2375 0 0 0.2 0.2 {}
+T {1.1 pF; the enable follows the window about 0.5 to 1.1 us later, longer than the 0.3 to 0.35 us a load step spends outside it} 470 2375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 2400 0 0 {name=MPON1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 2370 0 1 {name=lMPON1t lab=vin}
 C {lab_pin.sym} 820 2430 0 1 {name=lMPON1b lab=on1}
@@ -448,10 +448,10 @@ C {lab_pin.sym} 800 2570 0 1 {name=lRDUt lab=uslow}
 C {lab_pin.sym} 800 2630 0 1 {name=lRDUb lab=ufast}
 C {lab_pin.sym} 780 2600 0 0 {name=lRDUw lab=gnd}
 T {about 680 kohm, 0.7 us with the 1 pF below} 870 2575 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2600 0 0 {name=CDU model=cap_mim_m3_1 W=24.5 L=24.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2600 0 0 {name=CDU model=cap_mim_m3_1 W=23.2 L=23.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 2570 0 1 {name=lCDUt lab=uslow}
 C {lab_pin.sym} 1200 2630 0 1 {name=lCDUb lab=gnd}
-T {1.2 pF; the enable follows the window 0.48 to 1.08 us later on the schematic, longer than the 0.3 to 0.35 us a load step spends outside it} 1270 2575 0 0 0.2 0.2 {}
+T {1.1 pF; the enable follows the window about 0.5 to 1.1 us later, longer than the 0.3 to 0.35 us a load step spends outside it} 1270 2575 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2600 0 0 {name=MPUN1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 2570 0 1 {name=lMPUN1t lab=vin}
 C {lab_pin.sym} 1620 2630 0 1 {name=lMPUN1b lab=un1}

@@ -608,6 +608,7 @@ Vias of one net too close on a shared track
    the 0.2 um via2 spacing (KLayout via2.2 and Magic). The later pin now lands
    on the earlier pin's via through the metal3 join whenever the two are
    closer than 0.48 um.
+
 Corner crossings
 ----------------
 

@@ -96,8 +96,8 @@ set arrays {
 set chains {
     RCAS 0.69 32.43  20 ibias pb
     RRDY 0.69 37.95  10 rtail rs
-    RO   0.69 16.56  2  otail os
-    RU   0.69 16.56  2  utail us
+    RO   0.69 14.9   2  otail os
+    RU   0.69 14.9   2  utail us
     RDO  0.35 34     20 ofast oslow
     RDU  0.35 34     20 ufast uslow
     RS1  1.41 11.28  2  tail s1
@@ -114,7 +114,7 @@ set chains {
 # net, bottom plate net. CRST has a row of its own, which shortens the
 # nready spine.
 set capacitors {
-    {CDO 24.5 oslow gnd  CDU 24.5 uslow gnd}
+    {CDO 23.2 oslow gnd  CDU 23.2 uslow gnd}
     {CBG 22.4 bgood gnd  CRDY 10 cmp gnd}
     {CRST 5 vin nready}
 }
