@@ -7,9 +7,15 @@ one more review of the revised buffer, compensation and transient paths. A secon
 reading of the plan later added three cases (S1 to S3). The table keeps each
 finding with its failing case, its severity, the fix and the run that covers it.
 
-Present results are from the schematic with junction areas and wire loads, run by
-``.ci/run`` (``make check``, which runs ``signoff run signoff/ldo.toml``) on commit
-4dd88d1 in a fresh clone on 2026-12-22. Where a row is listed in ``signoff/pending`` the result says so.
+The later review of the first transistor-level cut added R15 to R23. Present
+results come from one run of ``.ci/run`` (``make check``, which runs ``signoff
+run`` on ``signoff/core.toml`` and ``signoff/ldo.toml``) on commit 60f5d3e in a
+fresh clone with an empty HOME on 2026-12-23. In that run the three core cells
+(``ldo_bias``, ``ldo_ea``, ``ldo_buffer``) are drawn and extracted, and the pass
+device and the divider are schematics with wire loads. Where a row is listed in
+``signoff/pending`` the result says so. Figures of ``paths`` at corners outside
+its rows, and of mismatch runs of ``load_step``, come from ``signoff sim`` runs
+named in ``doc/design_notes.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -26,43 +32,43 @@ Present results are from the schematic with junction areas and wire loads, run b
      - serious
      - Class-AB current buffer with a high-impedance output on ``pg``; Cm from ``pg`` to ``out``, so the loop is a two-stage Miller amplifier.
      - ``loop``, row ``phase_margin`` at 0.1, 1, 10 and 50 mA, every corner, 2.3 and 5.0 V
-     - Met, 67.4 deg at worst (ff_cold, 50 mA, 5.0 V)
+     - Met on the extracted core, 57.6 deg at worst (ff_cold, 50 mA, 5.0 V)
    * - R2
      - Detectors without gain gave 15 to 26 uA for a 160 to 200 mV dip.
      - serious
      - AC-coupled current comparators with gain ahead of each output device.
      - ``paths`` rows ``pulldown_20ns``, ``pullup_20ns``, idle rows; ``load_step`` rows ``undershoot``, ``overshoot``
-     - Load step met (179 mV at worst). Idle rows met. The 20 ns rows are pending: the paths are bounded and proportional (see S1)
+     - Load step met (132.1 mV undershoot at worst). The first plan's 10 ns and 20 ns rows are retired; the idle rows are met (0.61 uA feed at ss_hot). The bound rows are pending, see R20
    * - R3
      - A 29 ns reaction time on the 96.7 mA/us edge leaves a deficit of about 760 pC.
      - serious
      - Budget as a transconductance of at least 0.15 S from ``sense`` to the output current.
      - ``paths`` row ``feed_transconductance``; ``load_step`` rows ``undershoot``, ``undershoot_stretch``
-     - Feed slope 0.155 S at ss_hot, met. Undershoot met; the 100 mV stretch goal is not (104 to 179 mV)
+     - Undershoot met. The feed slope is 0.027 S at ss_hot against 0.15 (``feed_transconductance``, pending): the ratio of 400 gave way to a clamped node with a ratio of 200. The 100 mV stretch goal is missed (60.9 to 132.1 mV)
    * - R4
      - A high-pass just above the edge time loses drive during the ramp.
      - moderate
      - Time constant at least 1.5 us.
      - ``paths`` rows ``undershoot_highpass``, ``overshoot_highpass``, ``detector_ramp_ratio``
-     - Time constants met at ss_hot and ss_cold (1.5 us and more); ratio 0.66 against 0.9 is pending, because the coupling capacitor also divides with the detector's own capacitance. At ff_cold and ff_hot the undershoot time constant is 1.21 to 1.35 us (``signoff sim signoff/ldo.toml paths`` at those corners, outside CI, where the plan sets no budget)
+     - Time constants met (2.47 us and more). The ratio is 0.730 against 0.9 (pending)
    * - R5
      - Weak-inversion gm falls as 1/T while the amplifier's gm rose, so the light-load phase margin fell to 27 to 44 deg at the fast corners.
      - serious
      - Light-load unity-gain frequency held to 0.25 MHz at ff_hot, 5.0 V; no mirror ratio.
      - ``loop`` at 0.1 mA, ff_hot and ff_cold, 5.0 V; ``ea`` row ``ea_gm_light``
-     - Met. Phase margin 76.7 deg or more at 0.1 mA (ff_cold, 5.0 V), 79.9 deg at ff_hot, 5.0 V; amplifier gm 8.7 uS at ff_hot
+     - Met. Amplifier gm 8.7 uS at ff_hot; phase margin at 0.1 mA met at every corner
    * - R6
      - A 1/1000 replica gave only 0.45 MHz at 30 mA and 30.5 dB at 10 kHz.
      - serious
      - 1/200 replica raising tail, folding sources and buffer bias together.
      - ``psrr`` row ``psrr_10k``; ``ea`` row ``ea_gm_30ma``; ``loop`` prints ``ugf_hz``
-     - Rejection met, 42.1 dB at worst (ss_cold, 3.0 V). Amplifier gm at 30 mA is pending at the hot corners (53.6 uS against 66)
+     - Rejection met, 41.5 dB at worst (ss_cold, 5.0 V). Amplifier gm at 30 mA is pending (55.1 uS at ss_hot, 2.3 V, against 66)
    * - R7
      - Cm into a supply-referenced node coupled the start-up ramp into the output, up to 4.1 V.
      - serious
      - Cm from ``pg`` to ``out``; the buffer lifts ``pg`` on the ramp.
      - ``startup`` row ``startup_overshoot``; ``buffer`` row ``buffer_pullup``
-     - Start-up overshoot met, 61.6 mV at worst (ff_hot, 0.1 mA). The 40 uA sustained pull-up budget is pending (7.4 uA)
+     - Start-up overshoot met, 38.7 mV at worst (ff_hot, 0.1 mA). The 40 uA sustained pull-up budget is pending (7.0 uA at ff_cold)
    * - R8
      - The planned model had no slew limits, so the transistors lag it by 17 to 23 ns.
      - serious
@@ -74,43 +80,43 @@ Present results are from the schematic with junction areas and wire loads, run b
      - moderate
      - Budgets include that point; the target keeps only the passives crossings and the leaf extremes.
      - rows ``regulates``, ``undershoot``, ``overshoot``, ``phase_margin``
-     - Met at every corner at 2.3 and 5.0 V. The crossings target is not built yet, pending
+     - Met at every corner at 2.3 and 5.0 V on the extracted core
    * - R10
      - With no response the sag reaches 40 pC at 29 ns and 210 to 225 mV before a 20 ns path acts.
      - serious
      - Feed device on ``out`` with 3 mA within 10 ns, ``pg`` pull-down of 400 uA within 20 ns, release within 5 ns.
      - ``paths`` rows ``feed_10ns``, ``pulldown_20ns``, the release rows; ``load_step`` row ``undershoot``
-     - Undershoot met (179 mV at worst, ss_hot, 2.3 V) with bounded proportional paths. The 10 ns, 20 ns and release rows are pending (see S1)
+     - Undershoot met (132.1 mV at worst). The 10 ns, 20 ns and release rows are retired by R19 and R20
    * - R11
      - An AC-coupled overshoot detector reads the start-up ramp as an overshoot and holds the output back.
      - serious
      - Paths held off with coupling nodes tied until ``ready``, set at 0.95 vref after the bias has settled.
      - ``startup`` rows ``startup``, ``bias_startup``; ``ea`` rows ``ready_threshold``, ``ready_holds``
-     - Met. Start-up 15.5 us at worst (ss_cold); ready at 0.941 to 0.962 vref and held
+     - Met. Start-up 16.3 us at worst (ff_cold, 0.1 mA); ready at 0.941 to 0.963 vref and held
    * - R12
      - At ff_hot a 0.38 MHz light-load unity-gain frequency left 42.8 deg.
      - serious
      - 0.25 MHz at ff_hot, other poles at 10 times the unity-gain frequency, adaptive span of about 6.
      - ``loop`` at 0.1 mA, ff_hot, 5.0 V
-     - Met, 79.9 deg at ff_hot, 5.0 V, 0.1 mA, with a unity-gain frequency of 0.26 MHz
+     - Met on the extracted core at every corner
    * - R13
      - A class-AB input steering a PMOS and an NMOS mirror needs two gate-source voltages in series at 2.3 V.
      - serious
      - Pull-up gate coupled through CC and biased through res_high_po; one NMOS diode at ``in``.
      - ``buffer`` bench; ``load_step`` at ss_cold, 2.3 V
-     - Met, undershoot 116.9 mV (2.3 V) and overshoot 101.0 mV (5.0 V) at ss_cold. The buffer bench at the crossings is not run yet, pending
+     - Met. Undershoot 81.8 mV and overshoot 77.0 mV at ss_cold, 2.3 V (extracted); the buffer bench at the crossings gives K = 1.85 to 1.91 (``make crossings``)
    * - R14
      - An uncascoded NMOS output at the 30 mA current gives g1 near 1 uS and 37.4 dB.
      - moderate
      - Cascoded NMOS output (MNOC) and g1 budgeted below 0.6 uS.
      - ``buffer`` row ``pg_conductance`` at ss_hot; ``psrr`` row ``psrr_10k``
-     - Met, g1 0.385 uS at ss_hot
+     - Met, g1 0.355 uS at ss_hot on the extracted buffer
    * - S1
      - With a 5 ns release the feed and sink paths trigger each other, because 0.15 S into 200 pF with a pure delay is stable only below 2.1 ns.
      - serious
      - Confirmed in simulation: comparators switching each path fully on limit-cycled at about 20 MHz. The paths are now proportional, bounded and taper to zero as the output recovers.
      - ``load_step`` rows ``undershoot``, ``overshoot``, which print nothing unless the output settles
-     - Met, the output settles at every corner. The plan's 10 ns, 20 ns and 5 ns release rows are pending, since they conflict with this case
+     - Met, the output settles at every corner on the extracted core. Faster paths brought the hazard back: stronger pg paths rang at 5.0 V in a mismatch sample, so their bounds were held near 150 uA (design notes)
    * - S2
      - The load-step bench could pass with a large rebound or a lasting oscillation.
      - serious
@@ -122,4 +128,58 @@ Present results are from the schematic with junction areas and wire loads, run b
      - moderate
      - Rows at ss_cold and ss_hot at 5.0 V and at ff_cold and ff_hot at 2.3 V for start-up time, bias settling and overshoot.
      - ``startup`` rows ``startup_slow_5v0``, ``bias_startup_slow_5v0``, ``startup_overshoot_slow_5v0``, ``startup_fast_2v3``, ``bias_startup_fast_2v3``, ``startup_overshoot_fast_2v3``
-     - Met. Slowest start-up 25.3 us (ss_cold, 5.0 V, 0.1 mA), slowest bias 10.5 us (ff_hot, 2.3 V), overshoot 34.9 mV at worst (ff_hot, 2.3 V)
+     - Met. Slowest start-up 26.5 us (ss_cold, 5.0 V, 0.1 mA), slowest bias 11.1 us (ff_hot, 2.3 V), overshoot 35.1 mV at worst (ff_hot, 2.3 V)
+   * - R15
+     - The paths acted late: on ``load_step`` at tt the feed and pull-down started after about 90 mV, the sink and pull-up after about 130 mV, and the overshoot paths changed the overshoot by less than 1 mV.
+     - serious
+     - Comparator nodes ``y0`` and ``a0`` clamped just below conduction, mirrors of ratio 8 and 25 at L = 0.5 um, pg paths behind dead zones on the feed and sink gates. ``load_step_off`` builds the same top level with the buffer's enables at ground.
+     - ``load_step`` and ``load_step_off`` (stretch rows ``undershoot_paths_off``, ``overshoot_paths_off``) at every corner and both supplies
+     - Met. The undershoot paths take 100 to 178 mV off the undershoot at every corner (ss_hot, 2.3 V: 309.3 to 131.2 mV). The overshoot paths take 0.4 to 31 mV off the overshoot (ss_hot, 2.3 V: 157.5 to 130.4 mV), except at ss_cold and 5.0 V, where they add 6 mV (76.8 to 83.1 mV)
+   * - R16
+     - The worst undershoot kept 10 % of margin on the schematic before extraction.
+     - serious
+     - Project rows at 150 mV on both figures; the core drawn and the rows run on the extracted core.
+     - ``load_step`` rows ``undershoot_margin``, ``overshoot_margin``, ``undershoot``, ``overshoot`` on the extracted core
+     - Met on the extracted core: 132.1 mV (ff_hot, 2.3 V) and 149.3 mV (ff_hot, 5.0 V), against 150
+   * - R17
+     - Steps from the 0.1 mA minimum load reached 228 to 305 mV.
+     - serious
+     - Project rows for 0.1 to 30 mA and 0.1 to 50 mA at every corner.
+     - ``load_step`` rows ``undershoot_light``, ``overshoot_light``
+     - 0.1 to 30 mA met at every corner. 0.1 to 50 mA undershoot 290.6 mV (ss_hot, 2.3 V), pending; overshoot met, 189.5 mV at worst
+   * - R18
+     - Every leaf schematic is a grid of unwired devices joined by net labels.
+     - moderate
+     - Redrawn with wires in the next stage, with a test that compares the netlists before and after.
+     - not built yet; the schematics are still label grids
+     - Open, for the next stage of work
+   * - R19
+     - A static trip row misses the detectors' lag of about 4.5 mV a nanosecond.
+     - serious
+     - Clamped comparator nodes; trip measured on a 4.5 V/us ramp of ``sense`` from rest.
+     - ``paths`` rows ``feed_ramp_tenth``, ``feed_ramp_half`` and the same for pull-down, sink and pull-up, at ss_hot and ss_cold
+     - Pending after three recorded attempts: a tenth of the feed's bound after 106.7 mV and half after 121.5 mV at ss_hot (184 and 197 mV in the first cut); the sink after 168.3 and 196.7 mV
+   * - R20
+     - A 54 uA pull-down lets the pass current rise at only 45 mA/us at 1 mA.
+     - serious
+     - pg pull-down and pull-up bounded near 150 uA, as far as the ringing of the paths at 5.0 V allows.
+     - ``paths`` rows ``pulldown_bound``, ``pullup_bound``; ``load_step``
+     - Pending: pull-down 149.8 uA (ss_cold) and pull-up 122.6 uA (ss_hot) against 160. The load step is met
+   * - R21
+     - From 0.1 mA about 0.8 to 1.3 mA of pull-down would be needed.
+     - serious
+     - Budgets stated; the 0.1 mA rows stay pending with their best figure.
+     - ``load_step`` at ``ilow`` = 0.1 mA, every corner, with its settling check
+     - Pending as planned, see R17; the output settles at 0.1 mA at every corner
+   * - R22
+     - The output sigma of 16 to 21 mV did not fit the window.
+     - serious
+     - Folding sources at four times the area, degenerated adaptive folding sources and output mirror.
+     - ``regulation`` rows ``output_low_3sigma``, ``output_high_3sigma``, ``output_sigma`` over 30 samples; ``ea`` row ``ea_offset_spread``
+     - Sigma met (12.6 mV at ss_hot against 14); mean minus three sigma met (1.774 V at ss_cold); mean plus three sigma pending, 1.861 V at ss_hot and ff_hot on the extracted core (1.850 V on the schematic)
+   * - R23
+     - After ``ready`` the overshoot detector reads the end of start-up and the return from a brownout as an overshoot.
+     - moderate
+     - Slow window comparator (``over_enable`` above 0.98 vref, ``under_enable`` below 1.02 vref, 0.5 to 1.1 us response).
+     - ``ea`` rows ``window_low``, ``window_high``, ``window_response``, ``enables_wait``; ``brownout`` rows; ``startup`` rows
+     - Window edges 0.973 to 0.986 and 1.014 to 1.027 vref, response 0.50 to 1.10 us, met. ``enables_wait`` pending on the extracted cell at ss_cold and ff_cold. Brownout overshoot met; recovery met at 2.3 V (0.26 to 0.6 us) and pending at 5.0 V (7.7 us), where the buffer's pull-up gate lags the returning supply
