@@ -313,7 +313,8 @@ Paths acted only after 90 to 130 mV
    that hang on them are short (L = 0.5 um) and the ratio to the output
    devices is 200 in two steps of 8 and 25. Three attempts are recorded in
    the table below. The load step improved far more than the ramp figures:
-   179 mV of undershoot at ss_hot and 2.3 V became 115 mV.
+   179 mV of undershoot at ss_hot and 2.3 V became 115 mV on the schematic
+   (131.2 mV on the extracted core in the CI run on commit 60f5d3e).
 
    ========================================= ============ ============ ============ ============
    ``paths`` at ss_hot, mV of ``sense``       feed tenth   feed half    sink tenth   sink half
@@ -362,8 +363,10 @@ Feed transconductance below its row
    ``feed_transconductance``) through a mirror ratio of 400 and a 4.8 mA
    bound. With the clamped node the ratio is 200 and the bound at 2.3 V is set
    by the feed device's 0.5 V of headroom (1.25 mA at ss_hot), so the slope is
-   0.02 S. The row stays in ``signoff/pending``. The load step itself is
-   better than before at every corner.
+   0.027 S at ss_hot on the extracted buffer. The row stays in
+   ``signoff/pending``. The worst load step is better than the first cut's:
+   132.1 against 179.1 mV of undershoot and 149.3 against 170.9 mV of
+   overshoot (extracted core, CI run on commit 60f5d3e).
 
 Pass device and load
 --------------------
