@@ -96,7 +96,7 @@ run that ends in SIGNOFF OPEN has met everything except the items listed in
 | `ldo` (`spice/ldo.spice`) | `vin vout vsense vref gnd` | top level and the wire loads between blocks; tie `vsense` to `vout` at the load |
 | `ldo_bias` | `vin gnd ib_ea ib_buf` | self-biased beta multiplier on res_high_po with Vgs/R compensation and start-up, two 2 uA sinks |
 | `ldo_ea` | `vin gnd inp inn out ready over_enable under_enable ibias iadapt` | folded cascode with an NMOS pair and a current output, adaptive tail and folding current, `ready` comparator and latch, slow window comparator that enables the overshoot paths above 0.98 `vref` and the undershoot paths below 1.02 `vref` |
-| `ldo_buffer` | `vin gnd in pg out sense over_enable under_enable ibias iadapt` | class-AB current amplifier into `pg`, Cm from `pg` to `out`, 1/200 load replica, four transient paths held off until `ready` |
+| `ldo_buffer` | `vin gnd in pg out sense over_enable under_enable ibias iadapt` | class-AB current amplifier into `pg`, Cm from `pg` to `out`, 1/200 load replica, four transient paths from AC-coupled current comparators whose outputs are clamped just below conduction, each side held off while its enable is low |
 | `ldo_pass` | `vin pg out` | pfet_g5v0d10v5, nine instances of W = 500 um, L = 0.5 um in 50 fingers |
 | `ldo_divider` | `top fb gnd` | six res_high_po units, 1 : 2, about 6 uA |
 
