@@ -157,6 +157,12 @@ let ipd_bound_ua = 1e6 * vecmax(pd_ramp)
 let isink_bound_ma = 1e3 * vecmax(sink_ramp)
 let ipu_bound_ua = 1e6 * vecmax(pu_ramp)
 
+* stop when a path never conducts on the ramp, since a zero bound would read as 0 mV of movement
+if (ifeed_bound_ma lt 1e-3) or (ipd_bound_ua lt 1) or (isink_bound_ma lt 1e-3) or (ipu_bound_ua lt 1)
+  echo "paths: a path stayed below 1 uA on the 4.5 V/us ramp"
+  quit 1
+end
+
 * convert the first sample at a tenth and at half of each bound into sense movement, 0.45 mV a sample
 let above = feed_ramp ge 0.1 * vecmax(feed_ramp)
 let feed_tenth_mv = 0.45 * vecmin(ramp_index * above + 4001 * (1 - above))
