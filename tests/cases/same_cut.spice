@@ -1,0 +1,3 @@
+* a netlist cut off before its end
+.subckt mirror vin gnd in out
+XM1 in in gnd gnd sky130_fd_pr__nfet_g5v0d10v5 L=2 W=8
