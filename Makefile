@@ -9,9 +9,9 @@ NETLISTS := $(CELLS:%=build/%.spice) $(CELLS:%=build/lvs/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout layout-png typical test signoff check crossings clean
+.PHONY: all netlists layout model layout-png typical test signoff check crossings clean
 
-all: netlists layout
+all: netlists layout model
 
 netlists: $(NETLISTS)
 
@@ -38,6 +38,13 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	$(MAGIC) $< </dev/null
 	@test -s $@ || { echo "$<: no layout written"; exit 1; }
 
+# behavioural model, compiled for ngspice
+model: build/model/ldo.osdi
+
+build/model/ldo.osdi: model/ldo.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # layout pictures for the documents
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py ldo_bias
@@ -51,11 +58,11 @@ typical: netlists layout
 test:
 	tclsh tests/all.tcl
 
-signoff: netlists layout
+signoff: netlists layout model
 	signoff run signoff/ldo.toml
 
 # tests, then every sign-off configuration with its wall time, then the open items
-check: netlists layout
+check: netlists layout model
 	tclsh tests/all.tcl
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	    start=$$(date +%s); signoff run $$config || status=1; \
