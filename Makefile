@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/%.spice) $(CELLS:%=build/lvs/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout model layout-png typical test signoff check crossings clean
+.PHONY: all netlists layout model model-records datasheet-tables layout-png typical test signoff check crossings clean
 
 all: netlists layout model
 
@@ -44,6 +44,17 @@ model: build/model/ldo.osdi
 build/model/ldo.osdi: model/ldo.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# records too long for CI, from the model fitted at tt
+MODEL_RUN := build/signoff/model_records
+model-records: netlists layout model
+	signoff sim signoff/ldo.toml model --corner tt --out $(MODEL_RUN)
+	tclsh scripts/model_records.tcl $(MODEL_RUN)/spec/model/tt build/model/records doc/model_records.rst
+
+# datasheet tables from the last sign-off run of signoff/ldo.toml; RUN names it
+RUN ?= the last signoff run of signoff/ldo.toml
+datasheet-tables:
+	tclsh scripts/datasheet_tables.tcl build/signoff/ldo/spec "$(RUN)" doc/characteristics.rst
 
 # layout pictures for the documents
 layout-png: layout

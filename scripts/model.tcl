@@ -610,6 +610,11 @@ wrdata [file join [dict get $settings directory] $name.dat] tv ti
     return [echoed $output {phase_margin_deg ugf_hz} $name]
 }
 
+# Run as the model bench unless another script sources these procedures
+if {[file normalize $::argv0] ne [file normalize [info script]]} {
+    return
+}
+
 measure::run {
     set settings [model::settings]
     set vdd [dict get $settings vdd]
