@@ -674,3 +674,72 @@ Loop operating point with the sink on
    clear. ``ground_current`` and ``dropout`` check their output the same way.
    That operating point still needs the transient fallback, which the
    sign-off notes, but it now lands in the regulating state.
+
+Behavioural model
+-----------------
+
+The model bench (``signoff sim signoff/ldo.toml model --corner tt``) fits
+``model/ldo.va`` to the extracted core and the schematic pass device and
+divider, then runs both load steps. The figures below are from that bench at
+tt unless another corner is named.
+
+Output stuck at 1.90 V after the release
+   The first model let the buffer input and ``pg`` run past the rails, so the
+   amplifier's sink pulled ``in`` to several volts below ground during the
+   overshoot and the output had not settled 15 us later. The amplifier's sink
+   now fades as ``in`` reaches ground, and each side of the buffer and each
+   ``pg`` path fades at its rail.
+
+False operating point at 5.6 V
+   The channel-length term (1 + lambda Vsd) turned negative with the output
+   above the supply, so the operating point found the pass device feeding an
+   output at 5.6 V. The term now takes a smoothed positive part of Vsd.
+
+Output 18 mV high at 1 mA
+   The pull-up was set from a straight line through the buffer's DC sweep and
+   the ``pg`` conductance was written to ground, which added 0.36 uA at rest.
+   The pull-up now comes from the input current at which ``pg`` rests in the
+   sweep, at the light and the heavy load, and the conductance is taken about
+   the resting gate voltage. The model's output before the step is now
+   1.8055 V against 1.8046 V.
+
+Path lags fitted to zero
+   A single 4.5 V/us ramp of ``sense`` cannot tell a path's trip from its lag,
+   and the fit put every lag below 0.1 ns, which hid the ringing of the feed
+   path. Each path is now fitted to a 0.45 V/us and a 4.5 V/us ramp together.
+
+Sink held the output during start-up
+   With no window comparator in the model, the overshoot detector read the
+   start-up ramp as an overshoot and the sink held the output to a 30 mV/us
+   rise. The model now carries both window enables (0.98 and 1.02 ``vref``,
+   0.8 us lag, the values of the design rather than a fit), and its first
+   window scaled by ``vref``, which divided by zero at time zero.
+
+Overshoot 51 % high
+   The pull-up was modelled at its quiescent current, but in the transistors
+   the input swing, coupled onto the pull-up gate, lifts it from 3.9 to 18 uA
+   during the release edge. The class-AB pull-up is now a square law in the
+   high-passed input swing, limited at a ratio of its quiescent current, both
+   fitted to a 1.5 uA sink step of the input. The overshoot error fell to
+   22.6 %, which is printed and not bound.
+
+Undershoot at the edge of the row
+   With the paths' lag as one pole the undershoot error was 13.2 %, and adding
+   the adaptive bias's transient kick on the amplifier output (8.7 uA, 24 ns,
+   fitted to a step of the replica current) took it to 15.0 %. Each path's lag
+   is now two equal poles, which delays the onset as the detectors do, and the
+   error is 11.4 % (model 78.4 mV against 88.5 mV). The model still misses
+   the transistors' second and third feed bursts during the edge, so its
+   output settles on a plateau near 1.762 V where the transistors ring
+   between 1.741 and 1.786 V.
+
+Schematic drawings
+------------------
+
+Drawings joined only by labels
+   Every leaf was a grid of unwired devices joined by net labels. Each is now
+   drawn with wires, supply at the top and ground at the bottom, and
+   ``tests/same_circuit.test`` holds the netlist of each drawing to the one
+   the label grid gave (``tests/cases/netlist_before_*.spice``), instance by
+   instance with every parameter, and with the nets mapped one to one. The
+   layout LVS of the three drawn cells matched after the redraw as before.

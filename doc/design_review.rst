@@ -74,7 +74,7 @@ named in ``doc/design_notes.rst``.
      - serious
      - Model with current clamps, node capacitances and detector delays.
      - ``model`` bench, row ``model_undershoot``
-     - Not built yet, pending
+     - Met at tt, RUN_MODEL
    * - R9
      - Rows with both supplies already run fast and hot at 2.3 V, which the plan had listed as a make target.
      - moderate
@@ -150,9 +150,9 @@ named in ``doc/design_notes.rst``.
    * - R18
      - Every leaf schematic is a grid of unwired devices joined by net labels.
      - moderate
-     - Redrawn with wires in the next stage, with a test that compares the netlists before and after.
-     - not built yet; the schematics are still label grids
-     - Open, for the next stage of work
+     - Each leaf redrawn with wires, supply at the top and ground at the bottom, its groups titled left to right.
+     - ``tests/same_circuit.test``; LVS of the three drawn cells
+     - All five drawings give the circuit of their earlier netlists, instance by instance, and LVS still matches (RUN_CI)
    * - R19
      - A static trip row misses the detectors' lag of about 4.5 mV a nanosecond.
      - serious

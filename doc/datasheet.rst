@@ -1,0 +1,169 @@
+weatherproof-ldo datasheet
+==========================
+
+weatherproof-ldo is a 1.8 V low-dropout regulator for SKY130 that needs no
+external capacitor. It feeds a sensor front end with up to 50 mA from a 2.3 to
+5.0 V rail, and its only output capacitance is 200 pF of on-chip MIM. A
+folded-cascode error amplifier drives a class-AB current buffer, which slews
+the gate of a PMOS pass device with far more current than it draws at rest.
+During a load step four transient paths, driven by AC-coupled detectors on the
+sense line, discharge or charge the pass gate and feed or sink the output, so
+the output moves little on a 300 ns step without an external capacitor. Every
+device is a 5 V g5v0d10v5 transistor, a res_high_po resistor or a
+cap_mim_m3_1 capacitor.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+    VIN ───┬────────────┬──────────────────┬─────────────────────┬───────────
+           │            │                  │                     │
+      ┌────┴─────┐ ┌────┴─────┐  iea  ┌────┴───────┐   pg   ┌───┴──────┐
+      │ ldo_bias ├►│ ldo_ea   ├──────►│ ldo_buffer ├───┬───►│ ldo_pass ├─┬─ VOUT
+      └──────────┘ │ + -      │◄──────┤ class-AB   │   Cm   └──────────┘ │
+                   └─┬─┬──────┘ iadapt│ 4 paths    ├───┴─ out ───────────┤
+     VREF ───────────┘ │   ready      └─────┬──────┘                     │
+                       fb                   │ sense        200 pF, load
+                       │                    │
+                       └── ldo_divider ◄────┴────────────── VSENSE ◄── tied to VOUT
+
+The amplifier compares the divided sense voltage with ``vref`` and drives its
+output current into the buffer input. The buffer amplifies it about twice
+into the pass gate ``pg``, and the Miller capacitor Cm from ``pg`` to the
+output sets the dominant pole. A replica of the pass device at 1/200 of its
+width raises the amplifier and buffer bias with the load. A slow window
+comparator lets the overshoot paths act only while the feedback is above 0.98
+``vref`` and the undershoot paths only while it is below 1.02 ``vref``, and a
+``ready`` latch holds all four off until the output first reaches 0.95 of its
+value.
+
+Pins
+----
+
+=========== ========= ===========================================================
+Pin         Direction Function
+=========== ========= ===========================================================
+``vin``     supply    input rail, 2.3 to 5.0 V
+``vout``    output    regulated output, drain of the pass device, Cm and the feed
+                      and sink devices
+``vsense``  input     Kelvin sense of the output at the load, divider top and
+                      transient detectors
+``vref``    input     1.2 V reference, from a source of up to 10 kohm
+``gnd``     supply    ground
+=========== ========= ===========================================================
+
+Operating conditions
+--------------------
+
+======================== ======================================================
+Input voltage            2.3 to 5.0 V
+Load current             0.1 to 50 mA
+Load capacitance         200 pF on chip (the loop is designed for it)
+Reference                1.2 V through 10 kohm
+Temperature              -40 to 125 C
+Supply ramp at power-up  10 us or slower
+======================== ======================================================
+
+Electrical characteristics
+--------------------------
+
+The table below comes from the sign-off run named in its first line. Every
+figure simulates the extracted layout of ``ldo_bias``, ``ldo_ea`` and
+``ldo_buffer`` (capacitance only) with the schematics of ``ldo_pass`` and
+``ldo_divider`` and their wire loads. Min and max are taken over the five
+corners (tt; ss and ff at -40 and 125 C) and every supply and load that the
+row names, typ at tt, with one value for each supply or load that the row
+runs there. The mismatch rows take fixed-seed samples at every corner.
+
+.. include:: characteristics.rst
+
+The second table compares the behavioural model with the transistors on the
+same load step (1 to 30 mA and back, 300 ns edges) at each corner's own
+supply. The model's parameters are fitted at that corner by the model bench,
+and its phase margins and unity-gain frequencies are the model's own.
+
+Typical curves
+--------------
+
+The curves are from ``make curves``, which runs each bench at tt (3.3 V,
+27 C) on the extracted core. They name the run in the paragraph above each
+picture.
+
+.. image:: curve_load_step.png
+
+Load step at tt (benches ``load_step`` and ``load_step_off``), 1 to 30 mA and
+back in 300 ns, with and without the transient paths.
+
+.. image:: curve_loop.png
+
+Loop gain at 0.1 and 50 mA, loop broken between ``vout`` and ``vsense``
+(bench ``loop``).
+
+.. image:: curve_psrr.png
+
+Supply rejection at 30 mA, 3.0 and 5.0 V (bench ``psrr``).
+
+.. image:: curve_dropout.png
+
+Output against input at 50 mA (bench ``dropout``).
+
+.. image:: curve_startup.png
+
+Start-up from a 10 us supply ramp at 0.1 and 50 mA (bench ``startup``).
+
+Layout
+------
+
+The three core cells are drawn by one Magic script each, placing the kit's
+device generators. The pass device and the divider are not drawn yet.
+
+.. image:: layout_ldo_bias.png
+
+.. image:: layout_ldo_ea.png
+
+.. image:: layout_ldo_buffer.png
+
+Model records
+-------------
+
+The records below are too long for CI and come from the Verilog-A model alone
+(``model/ldo.va``, fitted at tt and 3.3 V). Loads below 1 mA and above 30 mA
+lie outside the two points the model's adaptive bias is fitted at, so they
+extrapolate it. At tt the model's undershoot on the 1 to 30 mA step is within
+11.4 % of the transistors' and its overshoot is 22.6 % high, so the overshoot
+columns overstate the transistors.
+
+.. include:: model_records.rst
+
+Integration
+-----------
+
+Route ``vsense`` as its own wire to the point of the load where the voltage
+matters, and tie it to ``vout`` there. The divider and the four detectors read
+this line, and ``vout`` carries the load current, so a shared wire adds its
+drop to the output error and delays the detectors.
+
+The loop and the transient paths are designed for the 200 pF of on-chip
+output capacitance. Much more capacitance slows the detectors' view of a step
+and lowers the output pole, and much less moves the output faster than the
+paths can follow. Neither is characterised.
+
+Below 2.3 V of input the pass device leaves saturation, the amplifier
+saturates and the output follows the input less the dropout voltage. A dip of
+the input to 2.0 V at 50 mA recovers once the input returns, but at 5.0 V the
+output stays about 70 mV low for up to 7.7 us after a brownout (see the open
+items). Loads above 50 mA are not limited: the regulator has no current
+limit, and the output falls out of regulation once the pass device reaches
+triode. The ``ready`` latch clears only with the bias, so the transient paths
+stay enabled through every load step.
+
+Open items
+----------
+
+The following rows of the specification or of the project are not met on the
+extracted core, and are listed with their worst figure in ``signoff/pending``.
+They are not signed off.
+
+.. literalinclude:: ../signoff/pending
+   :language: text
