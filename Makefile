@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/%.spice) $(CELLS:%=build/lvs/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout model model-records datasheet-tables layout-png typical test signoff check crossings clean
+.PHONY: all netlists layout model model-records datasheet-tables layout-png typical test signoff check crossings curves clean
 
 all: netlists layout model
 
@@ -92,6 +92,26 @@ crossings: netlists layout
 	done'
 	@cat build/crossings/*.log | grep -v '^Not a sign-off' | tee build/crossings/summary.txt
 	@! grep -q 'not measured\|exit code\|no line' build/crossings/summary.txt
+
+# datasheet curves from runs at the typical corner, two at a time and each in
+# its own folder, and a run that prints no value fails the target
+CURVE_RUNS := load_step:load_step:vdd=3.3:ilow=1e-3:ihigh=0.03 \
+    load_step_off:load_step_off:vdd=3.3:ilow=1e-3:ihigh=0.03 \
+    loop_0m1:loop:vdd=3.3:iload=1e-4 loop_50m:loop:vdd=3.3:iload=5e-2 \
+    psrr_3v0:psrr:vdd=3.0 psrr_5v0:psrr:vdd=5.0 \
+    dropout:dropout \
+    startup_0m1:startup:vdd=3.3:iload=1e-4 startup_50m:startup:vdd=3.3:iload=5e-2
+curves: netlists layout
+	@command -v gnuplot >/dev/null || { echo "curves: gnuplot is not installed (apt-get install gnuplot-nox)"; exit 1; }
+	@mkdir -p build/curves
+	@echo $(CURVE_RUNS) | xargs -n 1 -P 2 sh -c 'IFS=:; set -- $$0; name=$$1; bench=$$2; shift 2; \
+	    at=""; for value in "$$@"; do at="$$at --at $$value"; done; IFS=" "; \
+	    log=build/curves/$$name.log; \
+	    signoff sim signoff/ldo.toml $$bench --corner tt -j 1 $$at --out build/signoff/curves_$$name > $$log 2>&1; \
+	    line=$$(grep "^$$bench tt" $$log | head -n 1); echo "$$name: $$line"; \
+	    echo "$$line" | grep -q "^$$bench tt[^:]*: [a-z][a-z0-9_]*=[-+.0-9]" && ! echo "$$line" | grep -q "=none" || \
+	    { echo "$$name: no value, see $$log"; exit 1; }'
+	tclsh scripts/curves.tcl
 
 clean:
 	rm -rf build

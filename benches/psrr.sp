@@ -52,6 +52,9 @@ ac dec 20 100 100meg
 let rejection = -db(v(vout)/v(vin))
 meas ac psrr_10k_db find rejection at=10k
 meas ac psrr_1m_db find rejection at=1meg
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat rejection
 .endc
 
 .end
