@@ -80,11 +80,24 @@ tcltest tests, then `signoff run` on every configuration in `signoff/`
 (`ldo.toml` and `core.toml`) with its wall time, and prints `signoff/pending`.
 It fails when a test fails or a sign-off ends in SIGNOFF FAIL or SIGNOFF ERROR.
 CI runs `.ci/run`, which installs what is missing (make, Tcl, ngspice, xschem,
-Magic, netgen and KLayout from Debian's packages) and then runs `make check`.
+Magic, netgen and KLayout from Debian's packages), stops if OpenVAF or
+`signoff` is missing (neither has a Debian package), and then runs `make check`.
+
+Other targets make what CI does not:
+
+| Target | Makes |
+|---|---|
+| `make model` | `build/model/ldo.osdi` from `model/ldo.va` (also part of `make check`) |
+| `make model-records` | the model bench at tt, then `doc/model_records.rst` |
+| `make curves` | the datasheet curves `doc/curve_*.png` from bench runs at tt (needs gnuplot) |
+| `make datasheet-tables RUN="..."` | `doc/characteristics.rst` from the last `signoff run signoff/ldo.toml` |
+| `make layout-png` | the layout pictures `doc/layout_*.png` |
+| `make crossings` | each leaf bench at the corner crossings outside CI |
 
 The project needs these tools on the path: `signoff` (the sign-off command, read
-`signoff help`), ngspice, xschem, Magic, netgen, KLayout, tclsh and make, and the
-sky130A kit under `$PDK_ROOT`. `make layout-png` also needs `$PYTHON_EXE`, a
+`signoff help`), ngspice, xschem, Magic, netgen, KLayout, OpenVAF, tclsh with
+tcllib and make, and the sky130A kit under `$PDK_ROOT`. `make curves` also needs
+gnuplot (Debian's gnuplot-nox). `make layout-png` also needs `$PYTHON_EXE`, a
 Python with the klayout module. Only a last line of SIGNOFF PASS from `signoff run` is signed off. A
 run that ends in SIGNOFF OPEN has met everything except the items listed in
 `signoff/pending`, which are not signed off.
@@ -100,10 +113,14 @@ run that ends in SIGNOFF OPEN has met everything except the items listed in
 | `ldo_pass` | `vin pg out` | pfet_g5v0d10v5, nine instances of W = 500 um, L = 0.5 um in 50 fingers |
 | `ldo_divider` | `top fb gnd` | six res_high_po units, 1 : 2, about 6 uA |
 
-Leaf cells are xschem schematics in `cells/` with the reason for each size beside
-the device and their wire loads as capacitors marked `lvs_ignore=open`. `make
+Leaf cells are xschem schematics in `cells/`, drawn with wires, supply at the
+top and ground at the bottom, their groups titled in signal order, with the
+reason for each size beside the device and their wire loads as capacitors marked `lvs_ignore=open`. `make
 netlists` writes two netlists of each leaf: `build/CELL.spice` for simulation,
 with the wire loads, and `build/lvs/CELL.spice` for LVS, without them.
+`tests/same_circuit.test` holds each drawing to the netlist that the earlier
+label-only drawing gave (`tests/cases/netlist_before_CELL.spice`), instance by
+instance.
 
 ## Layout
 
@@ -138,6 +155,35 @@ corners. It also plants a layout fault (`tests/faults/bias_pair_crossed.patch`)
 that LVS must catch. `signoff/ldo.toml` gives the three cells their layouts, so
 every bench of the regulator runs the extracted core.
 
+## Model
+
+`model/ldo.va` is a behavioural model of the whole regulator with the ports of
+`ldo`. `make model` compiles it with OpenVAF into `build/model/ldo.osdi`, which
+ngspice loads with `pre_osdi`. It describes the amplifier as a transconductance
+clamped at its branch currents, with the adaptive bias interpolated between
+1 and 30 mA and the transient kick it gives the output mirror; the buffer input
+as a square-law diode with its capacitance; the buffer output as K times the
+diode current against a class-AB pull-up, which the coupled input swing scales;
+`pg` with Cm, the pass gate capacitances and its conductance; the pass device
+by a fitted square law and triode law; the divider; the window enables; and
+each transient path as its trip level, bounded transconductance and a lag of
+two poles. It is continuous-time throughout.
+
+The `model` bench (`scripts/model.tcl`, a command bench) characterises the
+blocks at the corner it runs at, through the extracted core and the
+schematics that signoff supplies: DC sweeps of the pass device, the divider,
+the buffer at the light and heavy gate voltages and the amplifier at the
+matching replica currents, their capacitances by AC, a step of the buffer input
+for the class-AB pull-up, a step of the replica current for the kick, and slow
+and fast ramps of `sense` for the four paths. It writes the model card
+(`model.card` in its run folder), runs the transistors' and the model's load
+step, and prints `undershoot_error_pct` with both undershoots and overshoots
+and the model's phase margin and unity-gain frequency at 0.1 and 50 mA. Row
+`model_undershoot` holds it to 15 % at tt, and a stretch row prints it at every
+corner for the datasheet. `make model-records` writes `doc/model_records.rst`,
+the model's load steps over the load range and edge times and its rejection
+over load, which are too long for CI.
+
 ## Benches
 
 Every bench is a plain ngspice deck in `benches/`. The reference enters through
@@ -160,13 +206,17 @@ cap_mim_m3_1 and a current source with 300 ns edges.
 | `buffer` | buffer alone, `pg` held | `gain`, `ipd_max_ua`, `ipu_max_ua`, `g1_us` |
 | `paths` | steps and 4.5 V/us ramps on `sense`, one buffer for each side and one with both sides disabled | bounds of the four paths, the `sense` movement at which each reaches a tenth and half of its bound, idle currents, high-pass time constants |
 | `pass` | pass device alone | `id_dropout_ma`, `cgate_pf` |
+| `model` | the blocks characterised, then the model's and the transistors' load step | `undershoot_error_pct`, both undershoots and overshoots, the model's loop figures |
 
 The Tcl measurements (`scripts/`) have tcltest tests in `tests/`, run by
 `make test`.
 
 ## Documents
 
+- `doc/datasheet.rst`: the user guide, with the characteristics over corners
+  (`doc/characteristics.rst`), the model against the transistors, the curves
+  and the model records (`doc/model_records.rst`).
 - `doc/design_review.rst`: the review findings with their present results.
 - `doc/design_notes.rst`: the design failures met, with cause and fix.
 - `doc/layout_ldo_bias.png`, `doc/layout_ldo_ea.png`, `doc/layout_ldo_buffer.png`: the core's layout, drawn by `scripts/layout_png.py`.
-- `tests/faults/`: the planted faults, a shorted divider unit (row `divider_ratio`) and a crossed half of the bias cell's matched pair (LVS).
+- `tests/faults/`: the planted faults, a shorted divider unit (row `divider_ratio`), a pass array entered with three of its nine devices (row `pass_dropout_current`; the model, fitted to it, moves too) and a crossed half of the bias cell's matched pair (LVS).
