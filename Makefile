@@ -49,7 +49,8 @@ build/model/ldo.osdi: model/ldo.va
 MODEL_RUN := build/signoff/model_records
 model-records: netlists layout model
 	signoff sim signoff/ldo.toml model --corner tt --out $(MODEL_RUN)
-	tclsh scripts/model_records.tcl $(MODEL_RUN)/spec/model/tt build/model/records doc/model_records.rst
+	tclsh scripts/model_records.tcl $(MODEL_RUN)/spec/model/tt build/model/records doc/model_records.rst \
+	    "commit $$(git rev-parse --short HEAD)"
 
 # datasheet tables from the last sign-off run of signoff/ldo.toml; RUN names it
 RUN ?= the last signoff run of signoff/ldo.toml

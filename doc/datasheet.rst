@@ -81,36 +81,56 @@ runs there. The mismatch rows take fixed-seed samples at every corner.
 The second table compares the behavioural model with the transistors on the
 same load step (1 to 30 mA and back, 300 ns edges) at each corner's own
 supply. The model's parameters are fitted at that corner by the model bench,
-and its phase margins and unity-gain frequencies are the model's own.
+and its phase margins and unity-gain frequencies are the model's own. The
+model reads the loop less stable than the transistors do: at tt its phase
+margin at 50 mA is 40.7 degrees against 61.4 on the transistors, and its
+unity-gain frequency at 0.1 mA is 0.48 MHz against 0.26 MHz. The model's
+class-AB coupling adds to the buffer's gain above about 0.2 MHz, and the
+model's light-load unity-gain frequency doubled when the coupling was added.
+Use the model for load-step and large-signal work, and the transistors for
+stability.
 
 Typical curves
 --------------
 
-The curves are from ``make curves``, which runs each bench at tt (3.3 V,
-27 C) on the extracted core. They name the run in the paragraph above each
-picture.
+The curves are from ``make curves`` on the circuit of commit 0a9477c, which
+runs each bench at tt (27 C) on the extracted core, at 3.3 V unless the
+caption names another supply, and plots it with ``scripts/curves.tcl``.
 
 .. image:: curve_load_step.png
 
-Load step at tt (benches ``load_step`` and ``load_step_off``), 1 to 30 mA and
-back in 300 ns, with and without the transient paths.
+Load step, 1 to 30 mA and back in 300 ns (benches ``load_step`` and
+``load_step_off``). With the transient paths the undershoot is 88.5 mV against
+221.0 mV with them held off, and the output rings for about three cycles near
+12 MHz while the load rises. The overshoot peak at the end of the release edge
+is the same with and without the paths (96.0 and 96.2 mV), since it comes
+while the load is still falling. About 0.45 us after that edge the output
+dips to 1.754 V with the paths and to 1.728 V without them.
 
 .. image:: curve_loop.png
 
-Loop gain at 0.1 and 50 mA, loop broken between ``vout`` and ``vsense``
-(bench ``loop``).
+Loop gain with the loop broken between ``vout`` and ``vsense`` (bench
+``loop``). At 0.1 mA the unity-gain frequency is 256 kHz with 80.1 degrees of
+phase margin and 16.8 dB of gain margin. At 50 mA it is 1.83 MHz with 61.4
+degrees and 14.2 dB.
 
 .. image:: curve_psrr.png
 
-Supply rejection at 30 mA, 3.0 and 5.0 V (bench ``psrr``).
+Supply rejection at 30 mA, 3.0 and 5.0 V (bench ``psrr``, swept from 100 Hz).
+It is 46.0 and 45.7 dB at 10 kHz and 5.4 and 5.8 dB at 1 MHz. Between about 2
+and 18 MHz the rejection is negative, down to -3.7 dB at 3.5 MHz, so supply
+ripple in that band is amplified at the output.
 
 .. image:: curve_dropout.png
 
-Output against input at 50 mA (bench ``dropout``).
+Output against input at 50 mA (bench ``dropout``). The dropout voltage is
+174 mV, and at 1.6 V of input the output is 1.31 V.
 
 .. image:: curve_startup.png
 
-Start-up from a 10 us supply ramp at 0.1 and 50 mA (bench ``startup``).
+Start-up from a 10 us supply ramp (bench ``startup``). The output settles in
+11.1 us at 0.1 mA and 9.2 us at 50 mA, with 2.0 and 9.8 mV of overshoot. At
+0.1 mA it reaches 1.7 V at 9.7 us and dips to 1.733 V before it settles.
 
 Layout
 ------

@@ -9,7 +9,7 @@ finding with its failing case, its severity, the fix and the run that covers it.
 
 The later review of the first transistor-level cut added R15 to R23. Present
 results come from one run of ``.ci/run`` (``make check``, which runs ``signoff
-run`` on ``signoff/core.toml`` and ``signoff/ldo.toml``) on commit 60f5d3e in a
+run`` on ``signoff/core.toml`` and ``signoff/ldo.toml``) on commit 95cfcbf in a
 fresh clone with an empty HOME on 2026-12-23. In that run the three core cells
 (``ldo_bias``, ``ldo_ea``, ``ldo_buffer``) are drawn and extracted, and the pass
 device and the divider are schematics with wire loads. Where a row is listed in
@@ -74,7 +74,7 @@ named in ``doc/design_notes.rst``.
      - serious
      - Model with current clamps, node capacitances and detector delays.
      - ``model`` bench, row ``model_undershoot``
-     - Met at tt, RUN_MODEL
+     - Met at tt, 11.4 % (model 78.4 mV against 88.5 mV on the extracted core). The stretch row at every corner gives 10.8 to 13.9 %. The model's overshoot is 22.6 % high at tt and is printed, not bound
    * - R9
      - Rows with both supplies already run fast and hot at 2.3 V, which the plan had listed as a make target.
      - moderate
@@ -152,7 +152,7 @@ named in ``doc/design_notes.rst``.
      - moderate
      - Each leaf redrawn with wires, supply at the top and ground at the bottom, its groups titled left to right.
      - ``tests/same_circuit.test``; LVS of the three drawn cells
-     - All five drawings give the circuit of their earlier netlists, instance by instance, and LVS still matches (RUN_CI)
+     - All five drawings give the circuit of their earlier netlists, instance by instance, and LVS of the three drawn cells still matches
    * - R19
      - A static trip row misses the detectors' lag of about 4.5 mV a nanosecond.
      - serious

@@ -61,7 +61,8 @@ proc datasheet::values {path} {
     return $values
 }
 
-# Least, typical and greatest of a row; typical is every value at tt
+# Least, typical and greatest of a row; typical is every value at tt, given
+# as a range when there are more than two
 proc datasheet::spread {entries} {
     set all [lmap entry $entries {lindex $entry 1}]
     set typical {}
@@ -135,7 +136,9 @@ measure::run {
             measure::fail "row $row is in $printed_unit, the table expects $unit"
         }
         set typical_text "-"
-        if {[llength $typical]} {
+        if {[llength $typical] > 2} {
+            set typical_text "[datasheet::show [tcl::mathfunc::min {*}$typical] $unit] to [datasheet::show [tcl::mathfunc::max {*}$typical] $unit]"
+        } elseif {[llength $typical]} {
             set typical_text [join [lmap value $typical {datasheet::show $value $unit}] " / "]
         }
         lappend lines "   * - $parameter" "     - $conditions" "     - [datasheet::show $least $unit]" \

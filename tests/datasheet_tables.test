@@ -64,6 +64,10 @@ test sigma-typical {a statistic at tt, with a comma in its place, is typical} -b
     lrange [row [tables $cases] "Output sigma, mismatch"] 2 4
 } -result {0.0104 0.0104 0.0126}
 
+test typical-range {more than two typical values read as their range} -body {
+    lindex [row [tables $cases] "Phase margin"] 3
+} -result {55.2 to 70.3}
+
 test mismatch-no-typical {single mismatch samples give no typical value} -body {
     lindex [row [tables $cases] "Lowest output, mismatch"] 3
 } -result -

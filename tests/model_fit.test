@@ -229,7 +229,7 @@ test bench-unreadable-header {a header that cannot be read fails} -body {
 
 test records-no-run {the model records stop when the model bench has not run} -body {
     catch {exec tclsh [file join $root scripts model_records.tcl] [file join $scratch nowhere] \
-        [file join $scratch records] [file join $scratch records.rst] 2>@1} output
+        [file join $scratch records] [file join $scratch records.rst] "a test" 2>@1} output
     set output
 } -match glob -result {*no model.card in*}
 

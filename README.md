@@ -26,13 +26,15 @@ g5v0d10v5 transistor, a res_high_po resistor or a cap_mim_m3_1 capacitor.
 ## Results
 
 Every figure below was made by one run of `.ci/run` (`make check`, which runs
-`signoff run` on `signoff/core.toml` and `signoff/ldo.toml`) on commit 60f5d3e,
+`signoff run` on `signoff/core.toml` and `signoff/ldo.toml`) on commit 95cfcbf,
 in a fresh clone with an empty HOME, on 2026-12-23. `signoff/ldo.toml` ended in
 SIGNOFF OPEN and `signoff/core.toml` in SIGNOFF PASS. The three core cells
 (`ldo_bias`, `ldo_ea`, `ldo_buffer`) are drawn and every figure simulates their
 extracted layouts (signoff notes that only `ldo_pass` and `ldo_divider` are
-simulated from their schematics, with wire loads). No Verilog-A model is written
-yet. "Worst" is the worst value over the corners (tt; ss and ff, each at -40 and
+simulated from their schematics, with wire loads). The model row compares the
+Verilog-A model, fitted by the model bench at tt, with the same transistors.
+The full table over corners, with minimum, typical and maximum, is in
+`doc/datasheet.rst`. "Worst" is the worst value over the corners (tt; ss and ff, each at -40 and
 125 C) and every supply and load that the row names; "Where" names the corner and
 condition that gave it.
 
@@ -54,7 +56,7 @@ condition that gave it.
 | Start-up from a 10 us ramp | at most 50 us | 16.3 us | ff_cold, 0.1 mA | 11.1 us |
 | Bias settling | at most 40 us | 12.4 us | ss_hot, 50 mA | 9.2 us |
 | Ground current, 3.3 V, 0.1 mA | at most 120 uA | 71.5 uA | tt | 71.5 uA |
-| Model against transistors | at most 15 % | not measured | model not built | |
+| Model against transistors, undershoot | at most 15 % | 11.4 % (78.4 against 88.5 mV) | tt | 11.4 % |
 
 The loop's unity-gain frequency runs from 0.16 to 0.42 MHz at 0.1 mA and from
 0.97 to 2.6 MHz at 50 mA, with at least 13.0 dB of gain margin (same run,
@@ -63,8 +65,7 @@ with margin and from the minimum load, the transient paths, the window
 comparator, the brownout case, the output spread, start-up at the crossed
 supplies and the leaf budgets) are in `signoff/ldo.toml`, and the run prints
 each of them. Those that are not met are in `signoff/pending` with their worst
-figure and reason, and so are the parts not built yet: the model, its planted
-fault and the datasheet. The stretch goals are printed and gate nothing. The
+figure and reason. The stretch goals are printed and gate nothing. The
 design failures met on the way, the attempts on rows still open and the
 corner crossings (`make crossings`) are in `doc/design_notes.rst`.
 
