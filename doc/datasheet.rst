@@ -185,5 +185,5 @@ The following rows of the specification or of the project are not met on the
 extracted core, and are listed with their worst figure in ``signoff/pending``.
 They are not signed off.
 
-.. literalinclude:: ../signoff/pending
-   :language: text
+.. include:: ../signoff/pending
+   :literal:

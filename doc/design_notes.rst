@@ -625,9 +625,9 @@ allow and CI does not run: slow devices with low passives (ss_low_passives:
 three core cells extracted. Rows that name other corners are printed there
 too, and only those that bind at the crossing are listed.
 
-========================= ================ ======================================
+========================== ================ ======================================
 Block, figure              Crossing         Result
-========================= ================ ======================================
+========================== ================ ======================================
 bias, highest current      ss_low_passives  2.544 uA against at most 2.5, missed
 bias, lowest current       ff_high_passives 1.647 uA, met (at least 1.5)
 amplifier, light-load gm   ff_high_passives 13.4 uS (budgeted at ff_hot only: 8.7)
@@ -639,7 +639,7 @@ buffer, gain K             every crossing   1.85 to 1.91, met
 buffer, g1                 every crossing   0.30 to 0.59 uS (budget at ss_hot)
 pass, current at dropout   every crossing   90.9 mA or more, met
 divider, ratio             every crossing   0.66667, met
-========================= ================ ======================================
+========================== ================ ======================================
 
 The bias cell's highest current at ss_low_passives is listed in
 ``signoff/pending``: the Vgs/R compensation leaves the low-resistance, hot
