@@ -121,9 +121,55 @@ proc same_circuit::read {path} {
     return [dict create name $name ports $ports instances $instances]
 }
 
+# Read deliberate size changes: cell, instance, parameter, old and new value, reason
+proc same_circuit::changes {path} {
+    if {![file readable $path]} {
+        error "no change list $path"
+    }
+    set handle [open $path]
+    set lines [split [::read $handle] \n]
+    close $handle
+    set result {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line]} {
+            continue
+        }
+        if {[llength $line] != 6} {
+            error "$path line $number: expected cell, instance, parameter, old, new and a quoted reason"
+        }
+        lappend result [lmap word $line {string tolower $word}]
+    }
+    return $result
+}
+
+# Apply the changes of one subcircuit to its earlier netlist, each exactly once
+proc same_circuit::apply {netlist changes} {
+    set name [dict get $netlist name]
+    foreach change $changes {
+        lassign $change cell instance key was is
+        if {$cell ne $name} {
+            continue
+        }
+        if {![dict exists $netlist instances $instance parameters $key]} {
+            error "change of $cell $instance $key: no such instance parameter"
+        }
+        set present [dict get $netlist instances $instance parameters $key]
+        if {$present ne $was} {
+            error "change of $cell $instance $key: the earlier netlist has $present, not $was"
+        }
+        dict set netlist instances $instance parameters $key $is
+    }
+    return $netlist
+}
+
 # List every difference between two netlists; an empty list means the same circuit
-proc same_circuit::compare {before_path after_path} {
-    set before [read $before_path]
+#
+# Deliberate changes made after the earlier netlist are applied to it first.
+proc same_circuit::compare {before_path after_path {changes {}}} {
+    set before [apply [read $before_path] $changes]
     set after [read $after_path]
     set differences {}
 
@@ -194,11 +240,16 @@ proc same_circuit::compare {before_path after_path} {
 
 # Command line: compare BEFORE AFTER, exit 1 on any difference
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh same_circuit.tcl BEFORE.spice AFTER.spice"
+    if {[llength $argv] < 2 || [llength $argv] > 3} {
+        puts stderr "usage: tclsh same_circuit.tcl BEFORE.spice AFTER.spice ?CHANGES?"
         exit 2
     }
-    if {[catch {same_circuit::compare {*}$argv} differences]} {
+    lassign $argv before_path after_path changes_path
+    set failed [catch {
+        set changes [expr {$changes_path eq "" ? {} : [same_circuit::changes $changes_path]}]
+        same_circuit::compare $before_path $after_path $changes
+    } differences]
+    if {$failed} {
         puts stderr "same_circuit: $differences"
         exit 2
     }
@@ -209,5 +260,5 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts "[llength $differences] differences"
         exit 1
     }
-    puts "same circuit: [lindex $argv 1]"
+    puts "same circuit: $after_path"
 }

@@ -54,7 +54,27 @@ test missing-netlist {a netlist that is not there fails} -body {
     against_base same_absent
 } -returnCodes error -match glob -result {no netlist *}
 
+test listed-change {a listed size change is applied to the earlier netlist} -body {
+    same_circuit::compare [file join $cases same_base.spice] [file join $cases same_doubled.spice] \
+        [same_circuit::changes [file join $cases same_changes.txt]]
+} -result {}
+
+test unlisted-change {the same size change without its listing differs} -body {
+    against_base same_doubled
+} -result {{xm2: w=16 became w=32}}
+
+test stale-change {a change whose old value is not in the earlier netlist fails} -body {
+    same_circuit::compare [file join $cases same_base.spice] [file join $cases same_doubled.spice] \
+        [same_circuit::changes [file join $cases same_changes_stale.txt]]
+} -returnCodes error -match glob -result {*has 16, not 8}
+
+test garbled-change {a change line without its reason fails} -body {
+    set path [makeFile "mirror xm2 w 16 32" garbled_changes.txt]
+    same_circuit::changes $path
+} -returnCodes error -match glob -result {*expected cell, instance*}
+
 # Netlist each leaf as the Makefile does and hold it to its earlier netlist
+# with the deliberate changes made since applied
 set netlists [makeDirectory netlists]
 foreach cell {ldo_bias ldo_ea ldo_buffer ldo_pass ldo_divider} {
     puts "netlisting $cell"
@@ -64,7 +84,7 @@ foreach cell {ldo_bias ldo_ea ldo_buffer ldo_pass ldo_divider} {
 
     test $cell-same-circuit "$cell as drawn is the circuit of its earlier netlist" -body {
         same_circuit::compare [file join $cases netlist_before_$cell.spice] \
-            [file join $netlists $cell.spice]
+            [file join $netlists $cell.spice] [same_circuit::changes [file join $cases netlist_changes.txt]]
     } -result {}
 }
 
