@@ -251,7 +251,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2590 650 0 0 {name=MN2B L=2 W=50 nf=2 mult=1
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2930 650 0 1 {name=MN2C L=2 W=50 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3090 650 0 0 {name=MN2D L=2 W=50 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3090 450 0 0 {name=MNC L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 3110 800 0 0 {name=R1 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3110 800 0 0 {name=R1 W=0.35 L=76 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3900 650 0 1 {name=MN3 L=2 W=50 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4100 650 0 0 {name=MN4 L=2 W=50 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {capa.sym} 4450 1000 0 0 {name=CW1 value=5f lvs_ignore=open m=1 device="wire load"}
@@ -330,10 +330,11 @@ T {copy of MN2A} 3120 726 0 0 0.2 0.2 {}
 T {cascode holds the MN2 drains at 0.3 V to 0.8 V
 against DIBL, W/L 5 leaves it 0.32 V Vds
 at 2.3 V ss cold} 3270 436 0 0 0.2 0.2 {}
-T {R = R1 = 70.6 kOhm (res_high_po 0.35 x 70 um,
+T {R = R1 = about 76.6 kOhm (res_high_po 0.35 x 76 um,
 tt, 27 C). v(nres)/R is only the PTAT share
-of the reference, 1.07 uA of 2.0 uA at tt,
-and R3 carries the CTAT rest} 3270 776 0 0 0.2 0.2 {}
+of the reference, about 1.0 uA of 1.95 uA at tt,
+and R3 carries the CTAT rest. 76 um keeps the
+current within 1.60 to 2.44 uA over the crossings} 3270 776 0 0 0.2 0.2 {}
 T {1:1 copy of MNA, 2 uA sink,
 L=2 holds the 1 V to 3.8 V
 drain swing to 6 %} 3865 700 0 1 0.2 0.2 {}

@@ -49,6 +49,16 @@ Operating points in the wrong state
    ``.op`` found false states of the self-biased loop. Every bias figure is
    now taken from a transient.
 
+Highest current above its bound at ss with low passives
+   The Vgs/R compensation left the low-resistance, hot crossing at 2.544 uA
+   (``make crossings``, extracted cell), 2 % above the 2.5 uA row, while the
+   lowest current, at ff with high passives, had 10 % of margin. R1 went from
+   70 to 76 um, which moves every current down by about 2.4 %: 2.438 uA at
+   ss_low_passives, 1.598 uA at ff_high_passives and 1.951 uA at tt. On the
+   extracted core the worst undershoot moved from 132.1 to 133.3 mV (ff_hot,
+   2.3 V), the rejection at 10 kHz from 41.5 to 41.7 dB (ss_cold, 5.0 V) and
+   the worst phase margin at ss_cold is 62.9 deg.
+
 Wire loads shorted in the LVS netlist
    The wire loads (CW1 to CW8) were marked ``lvs_ignore=short``. Netlisted with
    xschem's ``lvs_ignore`` set, a shorted instance joins its nets, so each load
@@ -628,8 +638,8 @@ too, and only those that bind at the crossing are listed.
 ========================== ================ ======================================
 Block, figure              Crossing         Result
 ========================== ================ ======================================
-bias, highest current      ss_low_passives  2.544 uA against at most 2.5, missed
-bias, lowest current       ff_high_passives 1.647 uA, met (at least 1.5)
+bias, highest current      ss_low_passives  2.438 uA, met (at most 2.5)
+bias, lowest current       ff_high_passives 1.598 uA, met (at least 1.5)
 amplifier, light-load gm   ff_high_passives 13.4 uS (budgeted at ff_hot only: 8.7)
 amplifier, window edges    every crossing   0.972 to 0.984 and 1.016 to 1.028, met
 amplifier, enables wait    ss_cold,         0, missed: an enable rose with 0.29 to
@@ -641,9 +651,9 @@ pass, current at dropout   every crossing   90.9 mA or more, met
 divider, ratio             every crossing   0.66667, met
 ========================== ================ ======================================
 
-The bias cell's highest current at ss_low_passives is listed in
-``signoff/pending``: the Vgs/R compensation leaves the low-resistance, hot
-case 2 % above its bound. The light-load gm at ff_high_passives raises the
+The bias figures are from ``signoff sim benches/crossings.toml bias`` on the
+extracted cell after R1 was lengthened (below); the other leaf benches take an
+ideal 2 uA reference, so their figures stand. The light-load gm at ff_high_passives raises the
 light-load unity-gain frequency at that crossing; the loop bench was not run
 there.
 

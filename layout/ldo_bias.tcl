@@ -56,7 +56,7 @@ for {set index 1} {$index <= 8} {incr index} {
 }
 
 # Place the resistors and the capacitor
-device R1 sky130_fd_pr__res_high_po_0p35 80.5 39.345 l 70 viagb 100
+device R1 sky130_fd_pr__res_high_po_0p35 80.5 42.345 l 76 viagb 100
 device R3 sky130_fd_pr__res_high_po_0p35 85.885 54.345 l 100 nx 8 viagb 100
 device CC sky130_fd_pr__cap_mim_m3_1 57.0 86.0 w 40 l 40 wmax 40 lmax 40
 
@@ -110,7 +110,7 @@ via1 23.0 $strap_y
 
 # Carry ngate to the foot of R3 and nres to the head of R1
 set bottom_terminal 3.35
-set r1_head 75.34
+set r1_head 81.34
 via1 82.98 $strap_y
 wire metal2 0.4 82.98 $strap_y 82.98 $bottom_terminal
 via1 82.98 $bottom_terminal
