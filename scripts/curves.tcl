@@ -50,16 +50,8 @@ proc loop_curve {frequency tv_re tv_im ti_re ti_im} {
     if {[lindex $frequency 0] <= 0} {
         measure::fail "frequency must start above 0 Hz"
     }
-    set gains {}
-    set gain_db {}
-    set log_frequency {}
-    foreach f $frequency a $tv_re b $tv_im c $ti_re d $ti_im {
-        set gain [measure::loop_gain [list $a $b] [list $c $d]]
-        lappend gains $gain
-        lappend gain_db [measure::magnitude_db $gain]
-        lappend log_frequency [expr {log10($f)}]
-    }
-    set phase [measure::unwrap_phase $gains]
+    lassign [measure::loop_response $frequency $tv_re $tv_im $ti_re $ti_im] \
+        gains gain_db log_frequency phase
 
     # Take the highest unity crossing, if there is one
     set crossing [lindex [measure::crossings $gain_db 0.0] end]

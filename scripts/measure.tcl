@@ -244,6 +244,21 @@ proc measure::loop_gain {tv ti} {
     complex_divide $numerator $denominator
 }
 
+# Loop gain from the two injections: gains, magnitudes in dB, log10 of the
+# frequencies and the unwrapped phase
+proc measure::loop_response {frequency tv_re tv_im ti_re ti_im} {
+    set gains {}
+    set gain_db {}
+    set log_frequency {}
+    foreach f $frequency a $tv_re b $tv_im c $ti_re d $ti_im {
+        set gain [loop_gain [list $a $b] [list $c $d]]
+        lappend gains $gain
+        lappend gain_db [magnitude_db $gain]
+        lappend log_frequency [expr {log10($f)}]
+    }
+    return [list $gains $gain_db $log_frequency [unwrap_phase $gains]]
+}
+
 # Magnitude in dB
 proc measure::magnitude_db {gain} {
     lassign $gain re im

@@ -269,6 +269,15 @@ proc fit::diode {currents voltages} {
     return [dict create k [expr {exp($log_k)}] vt $vt bias $bias]
 }
 
+# Mean squared error of a response against a record, in units of scale
+proc fit::mean_square {response measured scale} {
+    set cost 0.0
+    foreach model $response value $measured {
+        set cost [expr {$cost + (($model - $value) / $scale) ** 2}]
+    }
+    return [expr {$cost / [llength $measured]}]
+}
+
 # Response of a transient path to a sense record, as the model computes it
 #
 # Direction 1 reads a fall of sense, -1 a rise. The detector memory follows
@@ -301,11 +310,7 @@ proc fit::path_cost {records direction bound knee parameters} {
         lassign $record times sense currents
         set response [path_response $times $sense $direction $trip [expr {exp($log_gain)}] $bound \
             [expr {exp($log_lag)}] [expr {exp($log_tau)}] $knee]
-        set sum 0.0
-        foreach model $response measured $currents {
-            set sum [expr {$sum + (($model - $measured) / $bound) ** 2}]
-        }
-        set cost [expr {$cost + $sum / [llength $times]}]
+        set cost [expr {$cost + [mean_square $response $currents $bound]}]
     }
     return $cost
 }
@@ -384,12 +389,7 @@ proc fit::coupling_cost {times inputs pullups quiescent parameters} {
     lassign $parameters log_overdrive log_tau log_maximum
     set response [coupling_response $times $inputs $quiescent [expr {exp($log_overdrive)}] \
         [expr {exp($log_tau)}] [expr {exp($log_maximum)}]]
-    set scale [tcl::mathfunc::max {*}$pullups]
-    set cost 0.0
-    foreach model $response measured $pullups {
-        set cost [expr {$cost + (($model - $measured) / $scale) ** 2}]
-    }
-    return [expr {$cost / [llength $times]}]
+    return [mean_square $response $pullups [tcl::mathfunc::max {*}$pullups]]
 }
 
 # Fit the coupling overdrive, its time constant and the pull-up's limit
@@ -429,11 +429,7 @@ proc fit::kick_response {times shares amplitude tau static} {
 proc fit::kick_cost {times shares currents scale parameters} {
     lassign $parameters amplitude log_tau static
     set response [kick_response $times $shares $amplitude [expr {exp($log_tau)}] $static]
-    set cost 0.0
-    foreach model $response measured $currents {
-        set cost [expr {$cost + (($model - $measured) / $scale) ** 2}]
-    }
-    return [expr {$cost / [llength $times]}]
+    return [mean_square $response $currents $scale]
 }
 
 # Fit the transient current that a step of the adaptive share drives out of the amplifier
