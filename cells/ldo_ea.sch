@@ -191,6 +191,10 @@ the slow node leaves the
 window side} 3150 2285 0 0 0.2 0.2 {}
 T {holds the enable low
 while ready is clear} 3690 2325 0 0 0.2 0.2 {}
+T {100 fF holds the enable
+below a tenth of the supply
+on the ramp until the
+latch resolves} 3960 2300 0 0 0.2 0.2 {}
 T {Upper window comparator} 50 2890 0 0 0.4 0.4 {}
 T {Inverter and RC delay} 1450 2890 0 0 0.4 0.4 {}
 T {Under enable, NOR with rdyn} 2830 2890 0 0 0.4 0.4 {}
@@ -234,6 +238,10 @@ the slow node leaves the
 window side} 3150 3285 0 0 0.2 0.2 {}
 T {holds the enable low
 while ready is clear} 3690 3325 0 0 0.2 0.2 {}
+T {100 fF holds the enable
+below a tenth of the supply
+on the ramp until the
+latch resolves} 3960 3300 0 0 0.2 0.2 {}
 N 0 0 220 0 {}
 N 220 0 620 0 {}
 N 620 0 1200 0 {}
@@ -585,7 +593,10 @@ N 3500 2310 3500 2340 {}
 N 3540 2310 3580 2310 {}
 N 3500 2340 3500 2600 {}
 N 3040 2250 3500 2250 {}
-N 3500 2250 3800 2250 {}
+N 3500 2250 3900 2250 {}
+N 3900 2250 4200 2250 {}
+N 3500 2600 3900 2600 {}
+N 3900 2310 3900 2600 {}
 N 3500 2280 3500 2250 {}
 N 0 3000 400 3000 {}
 N 400 3000 800 3000 {}
@@ -659,7 +670,10 @@ N 3500 3310 3500 3340 {}
 N 3540 3310 3580 3310 {}
 N 3500 3340 3500 3600 {}
 N 3040 3250 3500 3250 {}
-N 3500 3250 3800 3250 {}
+N 3500 3250 3900 3250 {}
+N 3900 3250 4200 3250 {}
+N 3500 3600 3900 3600 {}
+N 3900 3310 3900 3600 {}
 N 3500 3280 3500 3250 {}
 C {iopin.sym} 0 0 0 1 {name=p1 lab=vin}
 C {iopin.sym} 0 640 0 1 {name=p2 lab=gnd}
@@ -667,8 +681,8 @@ C {ipin.sym} 2520 300 0 0 {name=p3 lab=inp}
 C {ipin.sym} 3240 300 0 1 {name=p4 lab=inn}
 C {opin.sym} 5040 360 0 0 {name=p5 lab=out}
 C {opin.sym} 3460 1400 0 0 {name=p6 lab=ready}
-C {opin.sym} 3800 2250 0 0 {name=p7 lab=over_enable}
-C {opin.sym} 3800 3250 0 0 {name=p8 lab=under_enable}
+C {opin.sym} 4200 2250 0 0 {name=p7 lab=over_enable}
+C {opin.sym} 4200 3250 0 0 {name=p8 lab=under_enable}
 C {iopin.sym} 80 330 0 1 {name=p9 lab=ibias}
 C {ipin.sym} 1540 410 0 0 {name=p10 lab=iadapt}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 100 0 0 {name=MPB L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -883,3 +897,5 @@ C {lab_wire.sym} 800 3350 0 1 {name=l122 lab=us}
 C {lab_wire.sym} 2420 3190 0 1 {name=l123 lab=uslow}
 C {lab_wire.sym} 420 3470 0 1 {name=l124 lab=utail}
 C {lab_wire.sym} 2440 1140 0 0 {name=l125 lab=wr}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 2280 0 0 {name=CEO model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 3280 0 0 {name=CEU model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}

@@ -182,4 +182,4 @@ named in ``doc/design_notes.rst``.
      - moderate
      - Slow window comparator (``over_enable`` above 0.98 vref, ``under_enable`` below 1.02 vref, 0.5 to 1.1 us response).
      - ``ea`` rows ``window_low``, ``window_high``, ``window_response``, ``enables_wait``; ``brownout`` rows; ``startup`` rows
-     - Window edges 0.973 to 0.986 and 1.014 to 1.027 vref, response 0.50 to 1.10 us, met. ``enables_wait`` pending on the extracted cell at ss_cold and ff_cold. Brownout overshoot met; recovery met at 2.3 V (0.26 to 0.6 us) and pending at 5.0 V (7.7 us), where the buffer's pull-up gate lags the returning supply
+     - Window edges 0.973 to 0.986 and 1.014 to 1.027 vref, response 0.53 to 1.13 us, met. ``enables_wait`` met on the extracted cell with CEO and CEU on the enables (``enable_early`` 0.050 at worst, ff_cold). Brownout overshoot met; recovery met at 2.3 V (0.26 to 0.6 us) and pending at 5.0 V (7.7 us), where the buffer's pull-up gate lags the returning supply

@@ -111,12 +111,12 @@ set chains {
 }
 
 # Capacitors at the right edge, row by row from the bottom: side, top plate
-# net, bottom plate net. CRST has a row of its own, which shortens the
-# nready spine.
+# net, bottom plate net. CRST stands first in the top row, which shortens
+# the nready spine, and the enable capacitors stand beside it.
 set capacitors {
     {CDO 23.2 oslow gnd  CDU 23.2 uslow gnd}
     {CBG 22.4 bgood gnd  CRDY 10 cmp gnd}
-    {CRST 5 vin nready}
+    {CRST 5 vin nready  CEO 7 over_enable gnd  CEU 7 under_enable gnd}
 }
 
 # Rows from the bottom edge. The comparators stand over their resistors in
