@@ -593,6 +593,57 @@ Ready latch lost to capacitive division during the supply ramp
    (1082 ns on the schematic), mostly the delay of RDO and CDO, whose plate
    carries about 85 fF of wiring on ``oslow`` and ``uslow``.
 
+Enables lifted on the ramp at the cold corners
+   The drawn cell still missed ``enables_wait`` at ss_cold and ff_cold at both
+   supplies (``enable_early`` 0.31 to 0.32). A copy of the ``ea`` bench on the
+   extracted netlist showed two causes. Below threshold each enable sits at
+   0.30 to 0.32 of the supply. It is lifted by 6 to 7 fF of wiring to nets
+   that rise with the supply (``on1``, ``un1``, ``nready``, ``rdyn``,
+   ``ready`` and ``vin``) and by the junctions and channel of MPON2 or MPUN2
+   in the ``vin`` well. With that wiring removed from the copy the enables sit
+   at 0.18 of the supply, and with MPON2 and MPUN2 removed as well at 0.02.
+
+   The enables fall only once ``rdyn`` turns on MNON1 and MNUN1. On the drawn
+   cell this happens at 1.04 to 1.08 V of supply at ff_cold and at 1.17 to
+   1.23 V at ss_cold, against 0.85 V on the schematic at ff_cold, and the
+   bench judges from 1 V. At 0.8 V of supply ``nready`` is at 0.69 to 0.74 of
+   the supply (0.91 on the schematic), ``ready`` at 0.27 to 0.29 (0.001) and
+   ``rdyn`` at 0.46 to 0.47 (0.84). At ff_cold the latch resolves at 0.99 V
+   with the 13 fF from ``nready`` to gnd removed, and at 0.98 V with the
+   wiring of ``ready`` or ``rdyn`` removed. A larger CRST (10 um, about
+   200 fF) lifted ``nready`` to 0.90 of the supply, but ``ready`` stayed at
+   0.30 and the latch still resolved at 1.05 to 1.09 V at ss_cold, so CRST
+   alone does not meet the row there.
+
+   CEO and CEU (7 by 7 um, about 100 fF) now tie the enables to gnd and stand
+   beside CRST in the top capacitor row. On the bench copy, ideal capacitors of
+   50 fF gave 0.08 at ss_cold and 100 fF gave 0.046. The enables drive only
+   the buffer's enable gates, so the slower NOR edge costs the window response
+   up to 65 ns. The figures below are from ``signoff sim signoff/ldo.toml ea``
+   on the extracted cell, with the worst window response of each run (ff_hot
+   before the change from the bench copy). ``enables_wait`` is now met at every
+   corner, both supplies and every crossing (``enable_early`` at most 0.041,
+   ff_high_passives). ``loop`` at ss_cold converges at every point with
+   62.9 deg at worst (50 mA, 5.0 V). ``startup`` at ff_cold takes 16.4 us at
+   worst, and ``brownout`` at ss_hot recovers in 0.56 us at 2.3 V and 7.7 us at
+   5.0 V, as before.
+
+   ======= ====== ================ ================ ============= =============
+   Corner  Supply ``enable_early`` ``enable_early`` Response, ns  Response, ns
+                  before           with CEO, CEU    before        with CEO, CEU
+   ======= ====== ================ ================ ============= =============
+   tt      2.3 V  0.0022           0.0002           748           785
+   tt      5.0 V  0.015            0.015            791           808
+   ss_cold 2.3 V  0.321            0.043            914           979
+   ss_cold 5.0 V  0.320            0.042            902           918
+   ss_hot  2.3 V  0.0006           0.0004           984           1045
+   ss_hot  5.0 V  0.0008           0.0005           1105          1128
+   ff_cold 2.3 V  0.309            0.050            605           640
+   ff_cold 5.0 V  0.307            0.050            593           593
+   ff_hot  2.3 V  0.0003           0.0003           649           681
+   ff_hot  5.0 V  0.0004           0.0003           719           732
+   ======= ====== ================ ================ ============= =============
+
 Loop operating point with both comparator outputs on jumpers
    With the columns in place and the over comparator left of the under one,
    jumpers on both ``ocmp`` and ``ucmp`` made ``loop`` at ss_cold and 5.0 V
