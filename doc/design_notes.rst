@@ -659,12 +659,81 @@ Loop operating point with both comparator outputs on jumpers
 
 Output spread wider on the drawn amplifier
    With 30 mismatch samples at ss_hot (``regulation``), the extracted core
-   gives an output sigma of 12.2 mV and a high 3-sigma output of 1.859 V,
-   against 10.2 mV and 1.850 V on the schematic, so the 1.854 V row is missed.
-   The drawn halves of MPFA1, MPFA2, MN3 and MN4 and the input pair are
-   separate instances, each with its own mismatch draw, which is one
-   candidate. The cause is not found yet, and the row is in
+   gives an output sigma of 12.6 mV and a high 3-sigma output of 1.861 V,
+   against 10.3 mV and 1.8544 V on the schematic, so the 1.854 V row is missed.
+   The difference comes from the draw and not from the layout. The extracted
+   netlist lists more instances in another order, so the same seeds give
+   other numbers. With ``--seed 2`` the extracted core gives 9.2 mV and
+   1.849 V and the schematic 9.9 mV and 1.852 V. Both sit at the row because
+   of the light-load offset in the next note, and the row stays in
    ``signoff/pending``.
+
+Light-load offset from the buffer's bias mirror
+   The highest output of ``regulation`` at ss_hot and ff_hot is the flat at
+   0.1 mA and 5.0 V before the first ramp. It is a settled offset, not an
+   excursion on the ramp. At ff_hot the output is 1.8224 V there, 1.812 V at
+   0.1 mA and 2.3 V and 1.804 V from 10 to 50 mA. At 0.1 mA and 5.0 V MPO
+   carries 0.89 of the MPAB current with 0.5 to 0.6 V across it, against
+   0.98 for twice MPIN, so the amplifier sinks 112 nA from ``in`` at ss_hot
+   and 148 nA at ff_hot. Its gm at 0.1 mA is only 8 to 10 uS, which makes 14
+   to 15 mV at the input and 21 to 22 mV at the output, while the same
+   current costs 1 to 2 mV at 50 mA. Over the 30 samples at ss_hot the input
+   offset at this point has a sigma of 8.6 mV. The current at ``in`` gives 8.3 mV of it
+   (64 nA) and the amplifier itself 2.2 mV. Of the current, MPIN against MPAB
+   gives about 52 nA, MPO about 31 nA and MNO against MNI about 20 nA.
+
+   The sink also holds the loop. At a fixed input the amplifier's output
+   current grows with ``iadapt``, so while the amplifier sources current,
+   ``pg``, MPREP, the adaptive bias and MNO close a positive loop, and
+   ``loop`` finds the loop gain negative at 10 Hz. The gds of MPO at L = 2 um
+   keeps that loop below unity. With 50 nA less sink the present circuit
+   fails ``loop`` at ss_cold, 1 mA and 2.3 V. The overshoot at ff_hot and
+   5.0 V (149.3 mV against the 150 mV margin row) is read from a 1 mA level
+   that this offset lifts by 11.7 mV, so a smaller offset lowers the level
+   faster than the peak.
+
+   Three changes were tried and none was kept:
+
+   1. MPAB, MPIN and MPO at four times the area and the same W/L
+      (L = 4 um). The longer MPO lost most of its ratio error, so the
+      light-load offset nearly vanished. Its gate grew from 30 to 125 fF,
+      which divides the 1 pF of CC, so the pull-up peak of ``buffer`` fell
+      by 10 to 17 %. g1 at ss_cold fell from 0.59 to 0.38 uS. ``loop`` at
+      ss_cold found a negative loop gain at 10 Hz at 0.1 and 50 mA and
+      2.3 V, and at 0.1 mA and 5.0 V its operating point did not regulate.
+   2. The first change with MPO in two 10 um fingers, in the model bin of
+      MPAB, CC at 2.5 pF (35.4 um side) to restore the coupling and RPG1 and
+      RPG2 at 108 um to keep the time constant. The overshoot came back, but
+      with both devices in one bin the amplifier sourced current at most
+      points, and ``loop`` gave no value at 25 of its 40 points.
+   3. MPIN as MPIN1 and MPIN2 in series, each two fingers of 5.2/2, which is
+      four units of MPAB's finger at the W/L of MPIN. MPO and MPAB were
+      unchanged. The stack carries 5 to 8 % less than one device, more at
+      125 C, so the units are 4 % wider, which keeps the amplifier sinking
+      at ss_cold and halves the offset at 125 C (7.0 against 13.9 mV at the
+      input at ss_hot, 0.1 mA and 5.0 V). ``loop`` kept every point, but the
+      1 mA level at ff_hot and 5.0 V fell from 1.8117 to 1.8049 V while the
+      peak fell by only 4.1 mV, so ``overshoot_margin`` was missed.
+
+   The figures are from ``regulation`` with 30 samples, ``load_step`` at
+   ss_hot and 2.3 V and at ff_hot and 5.0 V, and ``loop`` at every corner, all
+   on the extracted core. The amplifier was not changed, so the ``ea`` rows
+   are as before (gm at 0.1 mA 8.1 uS at ss_hot and 8.7 uS at ff_hot).
+
+   ======= ============ ============ ========== ========== ============ ============ =================
+   Change  High 3-sigma High 3-sigma Sigma at   Sigma at   ss_hot 2.3 V ff_hot 5.0 V Phase margin
+           at ss_hot, V at ff_hot, V ss_hot, mV ff_hot, mV under, over  under, over
+   ======= ============ ============ ========== ========== ============ ============ =================
+   present 1.861        1.861        12.6       12.0       131, 130     100, 149     57.6 deg
+   1       1.825        1.824        5.9        5.8        132, 137     100, 156     3 of 4 points at
+                                                                                     ss_cold no value
+   2       1.826        1.825        5.8        6.0        132, 140     99, 137      25 of 40 points
+                                                                                     no value
+   3       1.840        1.841        9.5        9.5        132, 132     99, 152      57.7 deg
+   ======= ============ ============ ========== ========== ============ ============ =================
+
+   The larger CC, which brought the overshoot at ff_hot and 5.0 V to
+   137.0 mV in the second change, was not tried with the third.
 
 Vias of one net too close on a shared track
    Once the comparator columns lined up, an upward and a downward ``ocmp``
