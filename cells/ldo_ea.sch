@@ -60,15 +60,18 @@ T {adaptive tail diode} 2210 385 0 0 0.2 0.2 {}
 T {Adaptive bias: limiter, folding diode, adaptive tail} 1010 -110 0 0 0.4 0.4 {}
 T {weak inversion pair,
 80 um2 each for offset} 2790 295 0 0 0.2 0.2 {}
-T {about 5 kohm, degeneration
-narrows the spread of gm at
-30 mA between hot and cold} 2760 365 0 0 0.2 0.2 {}
-T {1 uA tail at light load,
-sets the light-load
-unity-gain frequency} 2870 505 0 0 0.2 0.2 {}
-T {adaptive tail, copies MNTD,
-17 uA at 30 mA with Vdsat
-under 0.1 V} 3230 505 0 0 0.2 0.2 {}
+T {about 4 kohm, narrows the
+spread of gm between hot and
+cold; lighter since the tail
+share rises with temperature} 2760 365 0 0 0.2 0.2 {}
+T {0.9 uA, with MNTA's share
+the light-load tail stays
+near 1.07 uA and sets the
+light-load unity-gain frequency} 2870 505 0 0 0.2 0.2 {}
+T {adaptive tail, three times
+MNTD over RTD, so its ratio
+rises with temperature; 26 uA
+at 30 mA, ss_hot} 3230 505 0 0 0.2 0.2 {}
 T {Input pair and tail} 2450 -110 0 0 0.4 0.4 {}
 T {1.5 uA, above the whole tail
 so no branch starves; 192 um2,
@@ -351,12 +354,13 @@ N 2780 460 3120 460 {}
 N 3120 460 3120 420 {}
 N 2760 530 2760 560 {}
 N 2720 530 2680 530 {}
-N 3120 530 3120 560 {}
 N 3080 530 3040 530 {}
 N 2760 460 2760 500 {}
 N 3120 460 3120 500 {}
 N 2760 560 2760 640 {}
-N 3120 560 3120 640 {}
+N 3120 560 3120 565 {}
+N 3120 565 3120 570 {}
+N 3120 630 3120 640 {}
 N 3560 100 3560 70 {}
 N 3520 100 3480 100 {}
 N 3560 0 3560 70 {}
@@ -722,14 +726,21 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2620 300 0 0 {name=MN1 L=2 W=40 nf=2 mult=1 
 C {lab_pin.sym} 2700 300 0 1 {name=l18 lab=gnd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3140 300 0 1 {name=MN2 L=2 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3060 300 0 0 {name=l19 lab=gnd}
-C {sky130_fd_pr/res_high_po.sym} 2640 390 0 0 {name=RS1 W=1.41 L=22.56 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2640 390 0 0 {name=RS1 W=1.41 L=18.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2620 390 0 0 {name=l20 lab=gnd}
-C {sky130_fd_pr/res_high_po.sym} 3120 390 0 1 {name=RS2 W=1.41 L=22.56 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3120 390 0 1 {name=RS2 W=1.41 L=18.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3140 390 0 1 {name=l21 lab=gnd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2740 530 0 0 {name=MNT L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2740 530 0 0 {name=MNT L=2 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2680 530 0 0 {name=l22 lab=nb}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3100 530 0 0 {name=MNTA L=2 W=48 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3100 530 0 0 {name=MNTA L=2 W=144 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3040 530 0 0 {name=l23 lab=td}
+C {lab_pin.sym} 3120 530 0 1 {name=l23b lab=gnd}
+C {sky130_fd_pr/res_high_po.sym} 3120 600 0 0 {name=RTD W=1.41 L=4.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3100 600 0 0 {name=l23c lab=gnd}
+C {lab_wire.sym} 3120 565 0 1 {name=l23d lab=std}
+T {about 1 kohm, takes more
+of the MNTA ratio cold
+than hot} 3140 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3540 100 0 0 {name=MPF1 L=8 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3480 100 0 0 {name=l24 lab=pb}
 C {sky130_fd_pr/res_high_po.sym} 3960 50 0 0 {name=RFA1 W=1.41 L=25.38 model=res_high_po spiceprefix=X mult=1}

@@ -34,7 +34,8 @@ set transistors {
     MNUN1  nfet 0.5  1   1  {under_enable rdyn gnd}
     MNUN2  nfet 0.5  1   1  {under_enable uslow gnd}
     MNB    nfet 4    2   1  {nb nb gnd}
-    MNT    nfet 4    2   1  {tail nb gnd}
+    MNT    nfet 3.5  2   1  {tail nb gnd}
+    MNTD   nfet 24   2   2  {td td gnd}
     MNDA   nfet 20   2   1  {gnd gnd gnd}
     MN1A   nfet 20   2   1  {f1 inp s1}
     MN2A   nfet 20   2   1  {f2 inn s2}
@@ -79,11 +80,11 @@ set transistors {
 
 # Interdigitated arrays: finger width and length, the net of every diffusion
 # contact from the left, then the gate net of every finger
-#   MNTM  MNTD between the halves of MNTA
+#   MNTM  MNTA on shared sources over RTD
 #   MPFM  MPF1 and MPF2 on a shared source
 #   MPRM, MPOM, MPUM  comparator loads on a shared source
 set arrays {
-    MNTM  nfet 24 2 {tail gnd td gnd tail} {td td td td}
+    MNTM  nfet 24 2 {tail std tail std tail std tail} {td td td td td td}
     MPFM  pfet 24 8 {f1 vin f2}           {pb pb}
     MPRM  pfet 4  4 {rd vin rc}           {rd rd}
     MPOM  pfet 8  8 {od vin orc}          {od od}
@@ -100,8 +101,9 @@ set chains {
     RU   0.69 14.9   2  utail us
     RDO  0.35 34     20 ofast oslow
     RDU  0.35 34     20 ufast uslow
-    RS1  1.41 11.28  2  tail s1
-    RS2  1.41 11.28  2  tail s2
+    RS1  1.41 9.0    2  tail s1
+    RS2  1.41 9.0    2  tail s2
+    RTD  1.41 2.0    2  std gnd
     RTA  1.41 16.92  2  vin sta
     RFA  1.41 12.69  2  vin sfa
     RM3  1.41 5.64   2  sm3 gnd
@@ -136,14 +138,14 @@ set rows [list \
     pfet {MPL MPLC MPB MPT MPTC MPBG MPRM MPRC MPUM MPUC MPUI MPOM MPOC MPOI
           MPW2 MPW1 MPON2 MPON1 MPUN1 MPUN2 MPRI MPI} \
     pfet {MPTA MPTAC MPFA MPFA1A MPFA2A MPFA2B MPFA1B MPFM MC1 MC2} \
-    nfet [list MNB MNT MNTM MN3A MN4A MN4B MN3B $pair_margin MNDA MN1A MN2A MNDB $pair_margin] \
-    nfet [list RTA RFA RM3 RFA1 RFA2 RM4 RS1 RS2 $pair_margin MNDC MN2B MN1B MNDD $pair_margin]]
+    nfet [list MNB MNT MNTM MNTD MN3A MN4A MN4B MN3B $pair_margin MNDA MN1A MN2A MNDB $pair_margin] \
+    nfet [list RTD RTA RFA RM3 RFA1 RFA2 RM4 RS1 RS2 $pair_margin MNDC MN2B MN1B MNDD $pair_margin]]
 
 set ports {vin gnd inp inn out ready over_enable under_enable ibias iadapt}
 set probes {nready rdyn ocmp ucmp oslow uslow cmp bgood f1 f2 m1 tail}
 
 # Inner nets joined by jumpers instead of spines
-set local {f1 f2 m1 s1 s2 tail td tc pa nl fax rd rc od orc ud urc ocmp ucmp
+set local {f1 f2 m1 s1 s2 tail td std tc pa nl fax rd rc od orc ud urc ocmp ucmp
            rtail rs sfa sfa1 sfa2 sta sm3 sm4 otail os utail us ofast ufast
            nset wr nlc ntc on1 un1 ready rdyn pb nb}
 

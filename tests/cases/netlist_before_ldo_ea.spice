@@ -1,6 +1,7 @@
 * ldo_ea as drawn with net labels only, written by xschem (make netlists) from cells/ldo_ea.sch of commit a204c7d
 * tests/same_circuit.test holds the redrawn schematic to it
 * CEO and CEU added since, 100 fF from each enable to gnd that hold the enables low on the supply ramp until the ready latch resolves
+* MNTA three times MNTD over RTD, MNT 3.5 um, RS1 and RS2 18 um since, a tail share that rises with temperature for gm at 30 mA at the hot corners
 .subckt ldo_ea vin gnd inp inn out ready over_enable under_enable ibias iadapt
 *.PININFO vin:B gnd:B inp:I inn:I out:O ready:O over_enable:O under_enable:O ibias:B iadapt:I
 XMPB pb pb vin vin sky130_fd_pr__pfet_g5v0d10v5 L=2 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
@@ -36,12 +37,13 @@ XMN1 f1 inp s1 gnd sky130_fd_pr__nfet_g5v0d10v5 L=2 W=40 nf=2 ad='int((nf+1)/2) 
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMN2 f2 inn s2 gnd sky130_fd_pr__nfet_g5v0d10v5 L=2 W=40 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRS1 tail s1 gnd sky130_fd_pr__res_high_po W=1.41 L=22.56 mult=1 m=1
-XRS2 tail s2 gnd sky130_fd_pr__res_high_po W=1.41 L=22.56 mult=1 m=1
-XMNT tail nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMNTA tail td gnd gnd sky130_fd_pr__nfet_g5v0d10v5 L=2 W=48 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XRS1 tail s1 gnd sky130_fd_pr__res_high_po W=1.41 L=18.0 mult=1 m=1
+XRS2 tail s2 gnd sky130_fd_pr__res_high_po W=1.41 L=18.0 mult=1 m=1
+XMNT tail nb gnd gnd sky130_fd_pr__nfet_g5v0d10v5 L=2 W=3.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMNTA tail td std gnd sky130_fd_pr__nfet_g5v0d10v5 L=2 W=144 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XRTD gnd std gnd sky130_fd_pr__res_high_po W=1.41 L=4.0 mult=1 m=1
 XMPF1 f1 pb vin vin sky130_fd_pr__pfet_g5v0d10v5 L=8 W=24 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XRFA1 sfa1 vin gnd sky130_fd_pr__res_high_po W=1.41 L=25.38 mult=1 m=1
