@@ -155,7 +155,39 @@ gm at 30 mA against phase margin
    of phase margin at ss_cold and ff_cold, 50 mA and 5.0 V. Source
    degeneration (RS1, RS2, about 5 kohm) narrowed the spread to about 1.4, but
    the hot corners stay at 54 to 61 uS. Supply rejection at 10 kHz is still
-   met (42.1 dB at ss_cold), so the row stays in ``signoff/pending``.
+   met (42.1 dB at ss_cold), so the row stayed in ``signoff/pending`` until
+   the PTAT share below.
+
+PTAT share in the adaptive tail
+   At ss_hot, 2.3 V and 30 mA each half of the pair carried 9.6 uA with a gm
+   of 115 uS and a body gm of 42 uS, and RS1 and RS2 read 6.5 kohm, so the
+   degeneration held the amplifier near 56 uS whatever the tail current.
+   More tail current alone gave little (21 % more current, 7 % more gm), and
+   less degeneration alone raised the cold corners as much as the hot ones.
+   MNTA is now three times MNTD with RTD (about 1 kohm) in its source. This
+   Widlar copy loses more of its ratio cold than hot, so the tail rises with
+   temperature (26 uA at ss_hot against 20 uA at ss_cold, 30 mA), and RS1
+   and RS2 are about 4 kohm. MNT went from 4 to 3.5 um to hold the light-load
+   tail near 1.07 uA, after the loop at ss_cold and 5.0 V lost its
+   operating point at 0.1 and 1 mA with the larger light-load tail. Each drawn segment of RTD and RS
+   adds its own end resistance, which cost 5 % of the hot gm until the sizes
+   counted it. The three attempts are in ``doc/attempts``.
+
+   ============================ ======== ======== ========= ========= ==========
+   Attempt                      ss_hot   ff_hot   PM        PM        psrr 10k
+                                2.3 V    2.3 V    ss_cold   ff_cold   ss_cold
+   ============================ ======== ======== ========= ========= ==========
+   before                       55.1     62.8     met       57.6      41.5
+   1, MNTA 3x over RTD          64.5     77.1     no op     54.2      42.6
+   2, as 1, MNT 3.5 um          68.7     82.0     58.3      52.2      43.1
+   3, MNTA 2x, RS 3.6 kohm      68.5     79.9     57.1      51.1      43.3
+   ============================ ======== ======== ========= ========= ==========
+
+   gm at 30 mA is in uS, the phase margin (PM) in deg at its worst load and
+   supply, the rejection in dB. Attempt 2 is the present design. Its worst
+   phase margin over every corner is 49.8 deg at ff_hot, 10 mA and 5.0 V,
+   where the tripled share lifts gm most, and the ground current at tt is
+   69.3 uA.
 
 Ready threshold moved with temperature
    The threshold came from the 14 to 4 width ratio of MNR1 and MNR2 in weak
