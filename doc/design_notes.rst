@@ -698,7 +698,11 @@ Output spread wider on the drawn amplifier
    other numbers. With ``--seed 2`` the extracted core gives 9.2 mV and
    1.849 V and the schematic 9.9 mV and 1.852 V. Both sit at the row because
    of the light-load offset in the next note, and the row stays in
-   ``signoff/pending``.
+   ``signoff/pending``. After the adaptive tail change in the note "PTAT share
+   in the adaptive tail", the CI run on commit c356af3 gives a high 3-sigma
+   output of 1.848 V at ss_hot and at ff_hot with a sigma of 9.0 and 8.6 mV,
+   so the row is met and left ``signoff/pending``. The attempts below were
+   made before that change.
 
 Light-load offset from the buffer's bias mirror
    The highest output of ``regulation`` at ss_hot and ff_hot is the flat at
