@@ -83,54 +83,54 @@ same load step (1 to 30 mA and back, 300 ns edges) at each corner's own
 supply. The model's parameters are fitted at that corner by the model bench,
 and its phase margins and unity-gain frequencies are the model's own. The
 model reads the loop less stable than the transistors do: at tt its phase
-margin at 50 mA is 40.7 degrees against 61.4 on the transistors, and its
-unity-gain frequency at 0.1 mA is 0.48 MHz against 0.26 MHz. The model's
-class-AB coupling adds to the buffer's gain above about 0.2 MHz, and the
-model's light-load unity-gain frequency doubled when the coupling was added.
+margin at 0.1 and 50 mA is 40.4 and 37.7 degrees against 77.5 and 56.1 on the
+transistors, and its unity-gain frequency at 0.1 mA is 0.72 MHz against
+0.28 MHz. The model's class-AB coupling adds to the buffer's gain above about
+0.2 MHz, and its adaptive bias is interpolated between the 1 and 30 mA fits
+(design notes, "Model error grew with the temperature-dependent tail").
 Use the model for load-step and large-signal work, and the transistors for
 stability.
 
 Typical curves
 --------------
 
-The curves are from ``make curves`` on the circuit of commit 0a9477c, which
+The curves are from ``make curves`` on commit f3ba241, which
 runs each bench at tt (27 C) on the extracted core, at 3.3 V unless the
 caption names another supply, and plots it with ``scripts/curves.tcl``.
 
 .. image:: curve_load_step.png
 
 Load step, 1 to 30 mA and back in 300 ns (benches ``load_step`` and
-``load_step_off``). With the transient paths the undershoot is 88.5 mV against
-221.0 mV with them held off, and the output rings for about three cycles near
-12 MHz while the load rises. The overshoot peak at the end of the release edge
-is the same with and without the paths (96.0 and 96.2 mV), since it comes
-while the load is still falling. About 0.45 us after that edge the output
-dips to 1.754 V with the paths and to 1.728 V without them.
+``load_step_off``). With the transient paths the undershoot is 90.0 mV against
+209.1 mV with them held off, and the output rings for about three cycles near
+12 MHz while the load rises. On the release edge the overshoot is 66.2 mV with
+and 66.3 mV without the paths: it peaks twice while the load is still falling,
+below the overshoot detector's trip, so the overshoot paths do not act. About
+0.58 us after that edge the output dips to 1.772 V either way.
 
 .. image:: curve_loop.png
 
 Loop gain with the loop broken between ``vout`` and ``vsense`` (bench
-``loop``). At 0.1 mA the unity-gain frequency is 256 kHz with 80.1 degrees of
-phase margin and 16.8 dB of gain margin. At 50 mA it is 1.83 MHz with 61.4
-degrees and 14.2 dB.
+``loop``). At 0.1 mA the unity-gain frequency is 277 kHz with 77.5 degrees of
+phase margin and 16.0 dB of gain margin. At 50 mA it is 2.12 MHz with 56.1
+degrees and 12.7 dB.
 
 .. image:: curve_psrr.png
 
 Supply rejection at 30 mA, 3.0 and 5.0 V (bench ``psrr``, swept from 100 Hz).
-It is 46.0 and 45.7 dB at 10 kHz and 5.4 and 5.8 dB at 1 MHz. Between about 2
-and 18 MHz the rejection is negative, down to -3.7 dB at 3.5 MHz, so supply
+It is 48.0 and 47.6 dB at 10 kHz and 6.8 and 7.3 dB at 1 MHz. Between about 2
+and 18 MHz the rejection is negative, down to -4.5 dB at 3.5 MHz, so supply
 ripple in that band is amplified at the output.
 
 .. image:: curve_dropout.png
 
 Output against input at 50 mA (bench ``dropout``). The dropout voltage is
-174 mV, and at 1.6 V of input the output is 1.31 V.
+173 mV, and at 1.6 V of input the output is 1.32 V.
 
 .. image:: curve_startup.png
 
 Start-up from a 10 us supply ramp (bench ``startup``). The output settles in
-11.1 us at 0.1 mA and 9.2 us at 50 mA, with 2.0 and 9.8 mV of overshoot. At
-0.1 mA it reaches 1.7 V at 9.7 us and dips to 1.733 V before it settles.
+11.2 us at 0.1 mA and 9.1 us at 50 mA, with 2.0 and 9.0 mV of overshoot.
 
 Layout
 ------
@@ -151,8 +151,8 @@ The records below are too long for CI and come from the Verilog-A model alone
 (``model/ldo.va``, fitted at tt and 3.3 V). Loads below 1 mA and above 30 mA
 lie outside the two points the model's adaptive bias is fitted at, so they
 extrapolate it. At tt the model's undershoot on the 1 to 30 mA step is within
-11.4 % of the transistors' and its overshoot is 22.6 % high, so the overshoot
-columns overstate the transistors.
+13.2 % of the transistors' and its overshoot is 80 % high (119.5 against
+66.2 mV), so the overshoot columns overstate the transistors.
 
 .. include:: model_records.rst
 
@@ -172,7 +172,7 @@ paths can follow. Neither is characterised.
 Below 2.3 V of input the pass device leaves saturation, the amplifier
 saturates and the output follows the input less the dropout voltage. A dip of
 the input to 2.0 V at 50 mA recovers once the input returns, but at 5.0 V the
-output stays about 70 mV low for up to 7.7 us after a brownout (see the open
+output stays about 70 mV low for up to 7.6 us after a brownout (see the open
 items). Loads above 50 mA are not limited: the regulator has no current
 limit, and the output falls out of regulation once the pass device reaches
 triode. The ``ready`` latch clears only with the bias, so the transient paths

@@ -899,6 +899,21 @@ Undershoot at the edge of the row
    output settles on a plateau near 1.762 V where the transistors ring
    between 1.741 and 1.786 V.
 
+Model error grew with the temperature-dependent tail
+   After the adaptive tail share became temperature-dependent (RTD, note
+   "PTAT share in the adaptive tail") and R1 of the bias cell grew, the CI
+   run on commit f3ba241 gives an undershoot error of 13.2 % at tt (model
+   78.1 mV against 90.0 mV) and 12.3 to 14.0 % at the other corners, still
+   within the row. The transistors' overshoot at tt fell from 96.0 to
+   66.2 mV while the model's stayed near 119 mV, so the overshoot error is
+   80 %, and the model's phase margin at tt is 40.4 and 37.7 degrees at 0.1
+   and 50 mA against 77 to 81 and 55 to 62 degrees on the transistors. The
+   model takes the amplifier's gm and clamps at 1 and 30 mA and interpolates
+   between them linearly in the pass current, and its class-AB coupling is
+   fitted at the light load alone; which of the two misses the new tail is
+   not yet found. The overshoot and loop figures of the model are printed,
+   not bound.
+
 Schematic drawings
 ------------------
 

@@ -9,7 +9,7 @@ finding with its failing case, its severity, the fix and the run that covers it.
 
 The later review of the first transistor-level cut added R15 to R23. Present
 results come from one run of ``.ci/run`` (``make check``, which runs ``signoff
-run`` on ``signoff/core.toml`` and ``signoff/ldo.toml``) on commit 95cfcbf in a
+run`` on ``signoff/core.toml`` and ``signoff/ldo.toml``) on commit f3ba241 in a
 fresh clone with an empty HOME on 2026-12-23. In that run the three core cells
 (``ldo_bias``, ``ldo_ea``, ``ldo_buffer``) are drawn and extracted, and the pass
 device and the divider are schematics with wire loads. Where a row is listed in
@@ -32,19 +32,19 @@ named in ``doc/design_notes.rst``.
      - serious
      - Class-AB current buffer with a high-impedance output on ``pg``; Cm from ``pg`` to ``out``, so the loop is a two-stage Miller amplifier.
      - ``loop``, row ``phase_margin`` at 0.1, 1, 10 and 50 mA, every corner, 2.3 and 5.0 V
-     - Met on the extracted core, 57.6 deg at worst (ff_cold, 50 mA, 5.0 V)
+     - Met on the extracted core, 49.8 deg at worst (ff_hot, 10 mA, 5.0 V)
    * - R2
      - Detectors without gain gave 15 to 26 uA for a 160 to 200 mV dip.
      - serious
      - AC-coupled current comparators with gain ahead of each output device.
      - ``paths`` rows ``pulldown_20ns``, ``pullup_20ns``, idle rows; ``load_step`` rows ``undershoot``, ``overshoot``
-     - Load step met (132.1 mV undershoot at worst). The first plan's 10 ns and 20 ns rows are retired; the idle rows are met (0.61 uA feed at ss_hot). The bound rows are pending, see R20
+     - Load step met (133.5 mV undershoot at worst). The first plan's 10 ns and 20 ns rows are retired; the idle rows are met (0.61 uA feed at ss_hot). The bound rows are pending, see R20
    * - R3
      - A 29 ns reaction time on the 96.7 mA/us edge leaves a deficit of about 760 pC.
      - serious
      - Budget as a transconductance of at least 0.15 S from ``sense`` to the output current.
      - ``paths`` row ``feed_transconductance``; ``load_step`` rows ``undershoot``, ``undershoot_stretch``
-     - Undershoot met. The feed slope is 0.027 S at ss_hot against 0.15 (``feed_transconductance``, pending): the ratio of 400 gave way to a clamped node with a ratio of 200. The 100 mV stretch goal is missed (60.9 to 132.1 mV)
+     - Undershoot met. The feed slope is 0.027 S at ss_hot against 0.15 (``feed_transconductance``, pending): the ratio of 400 gave way to a clamped node with a ratio of 200. The 100 mV stretch goal is missed (61.5 to 133.5 mV)
    * - R4
      - A high-pass just above the edge time loses drive during the ramp.
      - moderate
@@ -56,25 +56,25 @@ named in ``doc/design_notes.rst``.
      - serious
      - Light-load unity-gain frequency held to 0.25 MHz at ff_hot, 5.0 V; no mirror ratio.
      - ``loop`` at 0.1 mA, ff_hot and ff_cold, 5.0 V; ``ea`` row ``ea_gm_light``
-     - Met. Amplifier gm 8.7 uS at ff_hot; phase margin at 0.1 mA met at every corner
+     - Met. Amplifier gm 8.9 uS at ff_hot; phase margin at 0.1 mA met at every corner
    * - R6
      - A 1/1000 replica gave only 0.45 MHz at 30 mA and 30.5 dB at 10 kHz.
      - serious
      - 1/200 replica raising tail, folding sources and buffer bias together.
      - ``psrr`` row ``psrr_10k``; ``ea`` row ``ea_gm_30ma``; ``loop`` prints ``ugf_hz``
-     - Rejection met, 41.5 dB at worst (ss_cold, 5.0 V). Amplifier gm at 30 mA is pending (55.1 uS at ss_hot, 2.3 V, against 66)
+     - Rejection met, 43.1 dB at worst (ss_cold, 5.0 V). Amplifier gm at 30 mA met, 68.7 uS at worst (ss_hot, 2.3 V), with the adaptive tail share that rises with temperature
    * - R7
      - Cm into a supply-referenced node coupled the start-up ramp into the output, up to 4.1 V.
      - serious
      - Cm from ``pg`` to ``out``; the buffer lifts ``pg`` on the ramp.
      - ``startup`` row ``startup_overshoot``; ``buffer`` row ``buffer_pullup``
-     - Start-up overshoot met, 38.7 mV at worst (ff_hot, 0.1 mA). The 40 uA sustained pull-up budget is pending (7.0 uA at ff_cold)
+     - Start-up overshoot met, 27.6 mV at worst (ss_hot, 50 mA). The 40 uA sustained pull-up budget is pending (7.0 uA at ff_cold)
    * - R8
      - The planned model had no slew limits, so the transistors lag it by 17 to 23 ns.
      - serious
      - Model with current clamps, node capacitances and detector delays.
      - ``model`` bench, row ``model_undershoot``
-     - Met at tt, 11.4 % (model 78.4 mV against 88.5 mV on the extracted core). The stretch row at every corner gives 10.8 to 13.9 %. The model's overshoot is 22.6 % high at tt and is printed, not bound
+     - Met at tt, 13.2 % (model 78.1 mV against 90.0 mV on the extracted core). The stretch row at every corner gives 12.3 to 14.0 %. The model's overshoot (80 % high at tt) and loop figures are printed, not bound
    * - R9
      - Rows with both supplies already run fast and hot at 2.3 V, which the plan had listed as a make target.
      - moderate
@@ -86,13 +86,13 @@ named in ``doc/design_notes.rst``.
      - serious
      - Feed device on ``out`` with 3 mA within 10 ns, ``pg`` pull-down of 400 uA within 20 ns, release within 5 ns.
      - ``paths`` rows ``feed_10ns``, ``pulldown_20ns``, the release rows; ``load_step`` row ``undershoot``
-     - Undershoot met (132.1 mV at worst). The 10 ns, 20 ns and release rows are retired by R19 and R20
+     - Undershoot met (133.5 mV at worst). The 10 ns, 20 ns and release rows are retired by R19 and R20
    * - R11
      - An AC-coupled overshoot detector reads the start-up ramp as an overshoot and holds the output back.
      - serious
      - Paths held off with coupling nodes tied until ``ready``, set at 0.95 vref after the bias has settled.
      - ``startup`` rows ``startup``, ``bias_startup``; ``ea`` rows ``ready_threshold``, ``ready_holds``
-     - Met. Start-up 16.3 us at worst (ff_cold, 0.1 mA); ready at 0.941 to 0.963 vref and held
+     - Met. Start-up 17.4 us at worst (ff_cold, 0.1 mA); ready at 0.941 to 0.963 vref and held
    * - R12
      - At ff_hot a 0.38 MHz light-load unity-gain frequency left 42.8 deg.
      - serious
@@ -104,7 +104,7 @@ named in ``doc/design_notes.rst``.
      - serious
      - Pull-up gate coupled through CC and biased through res_high_po; one NMOS diode at ``in``.
      - ``buffer`` bench; ``load_step`` at ss_cold, 2.3 V
-     - Met. Undershoot 81.8 mV and overshoot 77.0 mV at ss_cold, 2.3 V (extracted); the buffer bench at the crossings gives K = 1.85 to 1.91 (``make crossings``)
+     - Met. Undershoot 82.9 mV and overshoot 68.8 mV at ss_cold, 2.3 V (extracted); the buffer bench at the crossings gives K = 1.85 to 1.91 (``make crossings``)
    * - R14
      - An uncascoded NMOS output at the 30 mA current gives g1 near 1 uS and 37.4 dB.
      - moderate
@@ -134,19 +134,19 @@ named in ``doc/design_notes.rst``.
      - serious
      - Comparator nodes ``y0`` and ``a0`` clamped just below conduction, mirrors of ratio 8 and 25 at L = 0.5 um, pg paths behind dead zones on the feed and sink gates. ``load_step_off`` builds the same top level with the buffer's enables at ground.
      - ``load_step`` and ``load_step_off`` (stretch rows ``undershoot_paths_off``, ``overshoot_paths_off``) at every corner and both supplies
-     - Met. The undershoot paths take 100 to 178 mV off the undershoot at every corner (ss_hot, 2.3 V: 309.3 to 131.2 mV). The overshoot paths take 0.4 to 31 mV off the overshoot (ss_hot, 2.3 V: 157.5 to 130.4 mV), except at ss_cold and 5.0 V, where they add 6 mV (76.8 to 83.1 mV)
+     - Met. The undershoot paths take 91 to 160 mV off the undershoot at every corner (ss_hot, 2.3 V: 292.4 to 133.5 mV). The overshoot paths change the overshoot by -0.7 to 5.6 mV: with the temperature-dependent amplifier tail the overshoot (114.0 mV at worst) mostly stays below the overshoot detector's trip
    * - R16
      - The worst undershoot kept 10 % of margin on the schematic before extraction.
      - serious
      - Project rows at 150 mV on both figures; the core drawn and the rows run on the extracted core.
      - ``load_step`` rows ``undershoot_margin``, ``overshoot_margin``, ``undershoot``, ``overshoot`` on the extracted core
-     - Met on the extracted core: 132.1 mV (ff_hot, 2.3 V) and 149.3 mV (ff_hot, 5.0 V), against 150
+     - Met on the extracted core: 133.5 mV (ss_hot, 2.3 V) and 114.0 mV (ff_hot, 5.0 V), against 150
    * - R17
      - Steps from the 0.1 mA minimum load reached 228 to 305 mV.
      - serious
      - Project rows for 0.1 to 30 mA and 0.1 to 50 mA at every corner.
      - ``load_step`` rows ``undershoot_light``, ``overshoot_light``
-     - 0.1 to 30 mA met at every corner. 0.1 to 50 mA undershoot 290.6 mV (ss_hot, 2.3 V), pending; overshoot met, 189.5 mV at worst
+     - 0.1 to 30 mA met at every corner. 0.1 to 50 mA undershoot 294.7 mV (ss_hot, 2.3 V), pending; overshoot met, 168.0 mV at worst
    * - R18
      - Every leaf schematic is a grid of unwired devices joined by net labels.
      - moderate
@@ -164,7 +164,7 @@ named in ``doc/design_notes.rst``.
      - serious
      - pg pull-down and pull-up bounded near 150 uA, as far as the ringing of the paths at 5.0 V allows.
      - ``paths`` rows ``pulldown_bound``, ``pullup_bound``; ``load_step``
-     - Pending: pull-down 149.8 uA (ss_cold) and pull-up 122.6 uA (ss_hot) against 160. The load step is met
+     - Pending: pull-down 149.8 uA (ss_cold) and pull-up 122.6 uA (ss_hot) against 160, the pull-up out of reach after three recorded attempts (``doc/attempts/pullup_*``). The load step is met
    * - R21
      - From 0.1 mA about 0.8 to 1.3 mA of pull-down would be needed.
      - serious
@@ -176,10 +176,10 @@ named in ``doc/design_notes.rst``.
      - serious
      - Folding sources at four times the area, degenerated adaptive folding sources and output mirror.
      - ``regulation`` rows ``output_low_3sigma``, ``output_high_3sigma``, ``output_sigma`` over 30 samples; ``ea`` row ``ea_offset_spread``
-     - Sigma met (12.6 mV at ss_hot against 14); mean minus three sigma met (1.774 V at ss_cold); mean plus three sigma pending, 1.861 V at ss_hot and ff_hot on the extracted core (1.850 V on the schematic)
+     - Met: sigma 9.0 mV at worst (ss_hot, against 14); mean minus three sigma 1.780 V (ss_cold); mean plus three sigma 1.848 V (ss_hot and ff_hot, against 1.854) on the extracted core
    * - R23
      - After ``ready`` the overshoot detector reads the end of start-up and the return from a brownout as an overshoot.
      - moderate
      - Slow window comparator (``over_enable`` above 0.98 vref, ``under_enable`` below 1.02 vref, 0.5 to 1.1 us response).
      - ``ea`` rows ``window_low``, ``window_high``, ``window_response``, ``enables_wait``; ``brownout`` rows; ``startup`` rows
-     - Window edges 0.973 to 0.986 and 1.014 to 1.027 vref, response 0.53 to 1.13 us, met. ``enables_wait`` met on the extracted cell with CEO and CEU on the enables (``enable_early`` 0.050 at worst, ff_cold). Brownout overshoot met; recovery met at 2.3 V (0.26 to 0.6 us) and pending at 5.0 V (7.7 us), where the buffer's pull-up gate lags the returning supply
+     - Window edges 0.973 to 0.986 and 1.014 to 1.027 vref, response 0.52 to 1.13 us, met. ``enables_wait`` met on the extracted cell with CEO and CEU on the enables. Brownout overshoot met; recovery met at 2.3 V (0.51 us at worst) and pending at 5.0 V (7.6 us at ss_hot), where the buffer's pull-up gate lags the returning supply

@@ -26,7 +26,7 @@ g5v0d10v5 transistor, a res_high_po resistor or a cap_mim_m3_1 capacitor.
 ## Results
 
 Every figure below was made by one run of `.ci/run` (`make check`, which runs
-`signoff run` on `signoff/core.toml` and `signoff/ldo.toml`) on commit 95cfcbf,
+`signoff run` on `signoff/core.toml` and `signoff/ldo.toml`) on commit f3ba241,
 in a fresh clone with an empty HOME, on 2026-12-23. `signoff/ldo.toml` ended in
 SIGNOFF OPEN and `signoff/core.toml` in SIGNOFF PASS. The three core cells
 (`ldo_bias`, `ldo_ea`, `ldo_buffer`) are drawn and every figure simulates their
@@ -40,26 +40,26 @@ condition that gave it.
 
 | Row | Limit | Worst | Where | Typical (tt) |
 |---|---|---|---|---|
-| Output at 1 mA before the step (`regulates_typical`) | 1.746 to 1.854 V | 1.8046 V | tt, 3.3 V | 1.8046 V |
-| Output at 1 mA before the step (`regulates`) | 1.746 to 1.854 V | 1.8117 V | ff_hot, 5.0 V | 1.8040 V at 2.3 V |
-| Lowest output, 2.3 to 5.0 V, 0.1 to 50 mA | at least 1.746 V | 1.7950 V | ss_cold | 1.7984 V |
-| Highest output, 2.3 to 5.0 V, 0.1 to 50 mA | at most 1.854 V | 1.8224 V | ff_hot | 1.8116 V |
-| Lowest output, 20 mismatch samples | at least 1.746 V | 1.7815 V | ss_cold, sample 12 | 1.7848 V |
-| Highest output, 20 mismatch samples | at most 1.854 V | 1.8492 V | ss_hot, sample 7 | 1.8380 V |
-| Undershoot, 1 to 30 mA in 300 ns | at most 200 mV | 132.1 mV | ff_hot, 2.3 V | 97.2 mV at 2.3 V |
-| Overshoot, 30 to 1 mA in 300 ns | at most 200 mV | 149.3 mV | ff_hot, 5.0 V | 105.6 mV at 5.0 V |
-| Undershoot, stretch goal | at most 100 mV | 132.1 mV, missed | ff_hot, 2.3 V | |
-| Dropout at 50 mA | at most 400 mV | 228.0 mV | ss_cold | 174.2 mV |
-| Supply rejection at 10 kHz, 30 mA | at least 40 dB | 41.5 dB | ss_cold, 5.0 V | 45.7 dB |
-| Supply rejection at 1 MHz, stretch goal | at least 20 dB | 2.9 dB, missed | ss_hot, 3.0 V | 5.4 dB |
-| Phase margin, 0.1 to 50 mA | at least 45 deg | 57.6 deg | ff_cold, 50 mA, 5.0 V | 60.1 deg |
-| Start-up from a 10 us ramp | at most 50 us | 16.3 us | ff_cold, 0.1 mA | 11.1 us |
-| Bias settling | at most 40 us | 12.4 us | ss_hot, 50 mA | 9.2 us |
-| Ground current, 3.3 V, 0.1 mA | at most 120 uA | 71.5 uA | tt | 71.5 uA |
-| Model against transistors, undershoot | at most 15 % | 11.4 % (78.4 against 88.5 mV) | tt | 11.4 % |
+| Output at 1 mA before the step (`regulates_typical`) | 1.746 to 1.854 V | 1.8028 V | tt, 3.3 V | 1.8028 V |
+| Output at 1 mA before the step (`regulates`) | 1.746 to 1.854 V | 1.8070 V | ff_hot, 5.0 V | 1.8024 V at 2.3 V |
+| Lowest output, 2.3 to 5.0 V, 0.1 to 50 mA | at least 1.746 V | 1.7962 V | ss_cold | 1.7986 V |
+| Highest output, 2.3 to 5.0 V, 0.1 to 50 mA | at most 1.854 V | 1.8204 V | ff_hot | 1.8106 V |
+| Lowest output, 20 mismatch samples | at least 1.746 V | 1.7829 V | ss_cold, sample 16 | 1.7867 V |
+| Highest output, 20 mismatch samples | at most 1.854 V | 1.8371 V | ss_hot, sample 20 | 1.8277 V |
+| Undershoot, 1 to 30 mA in 300 ns | at most 200 mV | 133.5 mV | ss_hot, 2.3 V | 98.5 mV at 2.3 V |
+| Overshoot, 30 to 1 mA in 300 ns | at most 200 mV | 114.0 mV | ff_hot, 5.0 V | 77.8 mV at 5.0 V |
+| Undershoot, stretch goal | at most 100 mV | 133.5 mV, missed | ss_hot, 2.3 V | |
+| Dropout at 50 mA | at most 400 mV | 217.2 mV | ss_cold | 172.8 mV |
+| Supply rejection at 10 kHz, 30 mA | at least 40 dB | 43.1 dB | ss_cold, 5.0 V | 47.6 dB |
+| Supply rejection at 1 MHz, stretch goal | at least 20 dB | 4.3 dB, missed | ss_hot, 3.0 V | 6.8 dB |
+| Phase margin, 0.1 to 50 mA | at least 45 deg | 49.8 deg | ff_hot, 10 mA, 5.0 V | 54.3 deg |
+| Start-up from a 10 us ramp | at most 50 us | 17.4 us | ff_cold, 0.1 mA | 11.2 us |
+| Bias settling | at most 40 us | 12.4 us | ss_hot, 50 mA | 9.3 us |
+| Ground current, 3.3 V, 0.1 mA | at most 120 uA | 69.3 uA | tt | 69.3 uA |
+| Model against transistors, undershoot | at most 15 % | 13.2 % (78.1 against 90.0 mV) | tt | 13.2 % |
 
-The loop's unity-gain frequency runs from 0.16 to 0.42 MHz at 0.1 mA and from
-0.97 to 2.6 MHz at 50 mA, with at least 13.0 dB of gain margin (same run,
+The loop's unity-gain frequency runs from 0.18 to 0.45 MHz at 0.1 mA and from
+1.15 to 2.95 MHz at 50 mA, with at least 10.3 dB of gain margin (same run,
 `build/signoff/ldo/spec/loop/*/post.log`). The project's own rows (load step
 with margin and from the minimum load, the transient paths, the window
 comparator, the brownout case, the output spread, start-up at the crossed
@@ -135,7 +135,7 @@ layout-png` draws the pictures below from them with `scripts/layout_png.py`.
 | Cell | Size | Matching |
 |---|---|---|
 | `ldo_bias` | 89.2 by 107.4 um | MP1 and MP3 as ABBA halves with their cascodes; the devices on `ngate` share one centre |
-| `ldo_ea` | 53,400 um2 | input pair MN1/MN2 as ABBA in two rows with dummies inside a guard ring; MPFA1/MPFA2 and MN3/MN4 as ABBA halves with mirrored source resistors; MPF1/MPF2 interdigitated |
+| `ldo_ea` | 223.0 by 236.2 um (52,700 um2) | input pair MN1/MN2 as ABBA in two rows with dummies inside a guard ring; MPFA1/MPFA2 and MN3/MN4 as ABBA halves with mirrored source resistors; MPF1/MPF2 interdigitated |
 | `ldo_buffer` | 46,400 um2 | input mirror MNI : MNO interdigitated with dummies; detector devices of each node grouped, their nets on short jumpers |
 
 Every device has its own guard ring, and the MIM capacitors stand at the cell
