@@ -82,7 +82,9 @@ The second table compares the behavioural model with the transistors on the
 same load step (1 to 30 mA and back, 300 ns edges) at each corner's own
 supply. The model's parameters are fitted at that corner by the model bench,
 and its phase margins and unity-gain frequencies are the model's own. The
-model reads the loop less stable than the transistors do: at tt its phase
+model reads the loop less stable than the transistors do: at tt (model bench
+in the CI run on commit f3ba241, transistors from ``make curves`` on the same
+commit, both at 3.3 V on the extracted core) its phase
 margin at 0.1 and 50 mA is 40.4 and 37.7 degrees against 77.5 and 56.1 on the
 transistors, and its unity-gain frequency at 0.1 mA is 0.72 MHz against
 0.28 MHz. The model's class-AB coupling adds to the buffer's gain above about

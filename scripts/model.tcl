@@ -40,6 +40,13 @@ proc model::simulate {settings name text} {
     close $handle
     measure::progress "model: running $name"
     set log [file join $directory $name.log]
+    # Remove the data this deck writes, so that a failed run leaves none to read
+    foreach target [regexp -all -inline -line {^wrdata (\S+)} $text] {
+        if {![string match wrdata* $target]} {
+            file delete [file join $directory $target]
+        }
+    }
+
     # Run in the run folder, where the deck writes its data
     set here [pwd]
     cd $directory
@@ -55,6 +62,15 @@ proc model::simulate {settings name text} {
         measure::fail "$name.sp: $line"
     }
     return $output
+}
+
+# Deck lines that drive one source at 100 kHz and echo a capacitance
+proc model::capacitance {source name current} {
+    return "alter $source ac = 1
+ac lin 1 100k 100k
+let $name = imag($current) / (2 * pi * 100k)
+echo \"$name = \$&$name\"
+alter $source ac = 0"
 }
 
 # Take "name = value" lines that a deck echoed
@@ -121,15 +137,8 @@ wrdata pass_lower.dat current
 .control
 set num_threads=1
 alter vgate dc = $gate
-alter vgate ac = 1
-ac lin 1 100k 100k
-let cgg = imag(-i(vgate)) / (2 * pi * 100k)
-echo \"cgg = \$&cgg\"
-alter vgate ac = 0
-alter vdrain ac = 1
-ac lin 1 100k 100k
-let cgd = imag(i(vgate)) / (2 * pi * 100k)
-echo \"cgd = \$&cgd\"
+[model::capacitance vgate cgg -i(vgate)]
+[model::capacitance vdrain cgd i(vgate)]
 .endc
 .end
 "
@@ -156,6 +165,16 @@ echo \"resistance = \$&resistance\"
 .end
 "
     return [echoed [simulate $settings divider $deck] {ratio resistance} divider.sp]
+}
+
+# Amplifier fixture: a 2 uA bias sink as the bias cell gives it, the
+# buffer's adaptive diode fed by ireplica, and the amplifier
+proc model::amplifier_fixture {} {
+    return "ireference 0 nbias 2u
+xbias_diode nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0
+xbias_out ibias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0
+xadapt_diode iadapt iadapt 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0
+xea vin 0 inp inn out ready over_enable under_enable ibias iadapt ldo_ea"
 }
 
 # Buffer fixture: supply, bias sink, replica copy, output and sense held
@@ -204,20 +223,9 @@ echo \"pg_current_up = \$&ipg\"
 
 * capacitances: Cm from out, all of pg, and the input node
 alter vpg dc = $gate
-alter vout ac = 1
-ac lin 1 100k 100k
-let miller = imag(i(vpg)) / (2 * pi * 100k)
-echo \"miller = \$&miller\"
-alter vout ac = 0
-alter vpg ac = 1
-ac lin 1 100k 100k
-let pg_total = imag(-i(vpg)) / (2 * pi * 100k)
-echo \"pg_total = \$&pg_total\"
-alter vpg ac = 0
-alter iin ac = 1
-ac lin 1 100k 100k
-let in_c = imag(1 / v(in)) / (2 * pi * 100k)
-echo \"in_c = \$&in_c\"
+[model::capacitance vout miller i(vpg)]
+[model::capacitance vpg pg_total -i(vpg)]
+[model::capacitance iin in_c {1 / v(in)}]
 .endc
 .end
 "
@@ -325,12 +333,8 @@ vsupply vin 0 $vdd
 vinp inp 0 1.2
 vinn inn 0 1.2
 vout out 0 dc $input ac 0
-ireference 0 nbias 2u
-xbias_diode nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0
-xbias_out ibias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0
 ireplica 0 iadapt $replica
-xadapt_diode iadapt iadapt 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0
-xea vin 0 inp inn out ready over_enable under_enable ibias iadapt ldo_ea
+[model::amplifier_fixture]
 .control
 set num_threads=1
 set wr_singlescale
@@ -339,10 +343,7 @@ dc vinn 1.5 0.9 -2m
 let current = i(vout)
 wrdata amplifier_$load.dat current
 alter vinn dc = 1.2
-alter vout ac = 1
-ac lin 1 100k 100k
-let out_c = imag(i(vout)) / (2 * pi * 100k)
-echo \"out_c = \$&out_c\"
+[model::capacitance vout out_c i(vout)]
 .endc
 .end
 "
@@ -364,12 +365,8 @@ vsupply vin 0 $vdd
 vinp inp 0 1.2
 vinn inn 0 1.2
 vout out 0 $input
-ireference 0 nbias 2u
-xbias_diode nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0
-xbias_out ibias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0
 ireplica 0 iadapt pwl 0 $light 2u $light 2.3u $heavy 8u $heavy 8.3u $light
-xadapt_diode iadapt iadapt 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0
-xea vin 0 inp inn out ready over_enable under_enable ibias iadapt ldo_ea
+[model::amplifier_fixture]
 .control
 set num_threads=1
 set wr_singlescale
