@@ -365,7 +365,9 @@ Paths acted only after 90 to 130 mV
    clamp on ``y0``, mirrors at L = 1 um       118          142          228          252
    mirrors at L = 0.5 um, 1 : 12.5 feed       89           118          229          252
    clamp on ``a0``, pg paths behind dead      94           112          146          182
-   zones, wider clamp margin (present)
+   zones, wider clamp margin
+   larger coupling, smaller detector gates,   91           99           111          139
+   weaker ``y0`` diode (present)
    ========================================= ============ ============ ============ ============
 
    The ramp rows (40 and 60 mV) stay in ``signoff/pending``. What remains is
@@ -403,12 +405,49 @@ False loop operating point with both output paths on
 Feed transconductance below its row
    The first cut's feed reached 0.155 S (``paths`` row
    ``feed_transconductance``) through a mirror ratio of 400 and a 4.8 mA
-   bound. With the clamped node the ratio is 200 and the bound at 2.3 V is set
-   by the feed device's 0.5 V of headroom (1.25 mA at ss_hot), so the slope is
-   0.027 S at ss_hot on the extracted buffer. The row stays in
-   ``signoff/pending``. The worst load step is better than the first cut's:
-   132.1 against 179.1 mV of undershoot and 149.3 against 170.9 mV of
-   overshoot (extracted core, CI run on commit 60f5d3e).
+   bound. With the clamped node the ratio was 200 and the slope 0.023 S at
+   ss_hot on the schematic (0.027 S on the extracted buffer in CI). Once the
+   clamp lets go, the feed is the ratio times the comparator excess, and its
+   slope is the ratio times the gm of MNU1, which falls as MNU1 turns off.
+   The ratio from ``y0`` to the feed gate (MNFY) sets the feed idle, while
+   the diode MNYD only sets how much excess a given ``y0`` takes. MNYD is now
+   at a fifth of its W/L (L = 2.5 um) and the clamp reference MNYR keeps the
+   old size, so ``y0`` rests where it did, the feed idle is unchanged and the
+   feed is 1000 times the excess. The slope is 0.187 S at ss_hot on the
+   schematic and 0.170 S on the extracted buffer (``paths``, 2.3 V). The
+   feed bound rose from 1.25 to 2.0 mA at ss_hot and 2.3 V because ``fd`` is
+   pulled lower, and it reaches 5.7 mA at 5.0 V (schematic). The pg
+   pull-down mirrors ``fd`` and rose with it, to 211 uA at ss_hot and 2.3 V
+   and 426 uA at 5.0 V (schematic). Ten fixed-seed mismatch samples of the
+   extracted core at ss_hot and 5.0 V settle without ringing.
+
+Detector gates divided the coupling
+   The undershoot detector followed ``sense`` to 0.751 of a DC-coupled one
+   300 ns into the 200 mV ramp (``paths`` row ``detector_ramp_ratio``, ss_cold,
+   schematic; 0.730 on the extracted buffer in CI). The 1.5 pF of CDU divided
+   with about 0.5 pF on ``gu``. MNU1 (64/2) gave 0.31 pF of it and more
+   through its gate-drain capacitance, because its drain sat at 0.18 V at the
+   edge of saturation, and the wiring added about 100 fF to nets other than
+   ``sense``. MNU1 and MNO1 are now at L = 1 um and a quarter of the gate
+   area, with their reference diodes MNUB and MNOB at the same length and
+   ratio, and their cascodes MNU1C and MNO1C are 24 um wide to hold them in
+   saturation. CDU and CDO are 3.2 pF (40 um) with ``gu`` and ``go`` on the
+   top plates, so the bottom plates' substrate capacitance loads ``sense``.
+   The extracted ``gu`` carries 228 fF, of which 143 fF couples to ``sense``
+   and 19 fF goes to ground. The ratio is 0.936 at ss_cold on the schematic
+   and 0.920 on the extracted buffer, the high-pass time constant rose from
+   2.5 to 4.4 us at ss_cold on the schematic, and the buffer grew from 46379
+   to 49688 um2. The overshoot side moved with it (0.716 to 0.927 at ss_cold
+   on the schematic, 0.910 extracted), and the worst load step on the
+   extracted core is 112.2 mV of undershoot (ss_hot, 2.3 V) and 109.4 mV of
+   overshoot (ff_hot, 5.0 V).
+
+Short detector devices idled the feed
+   With MNU1 and MNUB at L = 0.5 um, the feed idled at 208 uA at ss_cold
+   (``paths`` deck on the schematic). The mirror from the reference diode,
+   at about 1 V of drain voltage, to MNU1 at 0.2 V no longer held its ratio
+   at that length, and MNU1 fell below its threshold at rest. L = 1 um was
+   kept.
 
 Pass device and load
 --------------------

@@ -20,28 +20,28 @@ set transistors {
     MNOC  nfet 8    1   1  {pg vcn nc}
     MNA   nfet 20   1   2  {iadapt iadapt gnd}
     MNIV  nfet 1    0.5 1  {nover over_enable gnd}
-    MNUB  nfet 4    2   1  {nub nub gnd}
+    MNUB  nfet 2    1   1  {nub nub gnd}
     MNSU  nfet 1    0.5 1  {gu nunder nub}
-    MNU1  nfet 32   2   2  {yc gu gnd}
+    MNU1  nfet 32   1   1  {yc gu gnd}
     MNH1  nfet 1    0.5 1  {y0 nunder gnd}
-    MNOB  nfet 4    2   1  {nob nob gnd}
+    MNOB  nfet 2    1   1  {nob nob gnd}
     MNSO  nfet 1    0.5 1  {go nover nob}
     MNO1L nfet 24   2   4  {ol nbb gnd}
-    MNO1  nfet 24   2   4  {oc go ol}
+    MNO1  nfet 24   1   2  {oc go ol}
     MNSK  nfet 10   0.5 10 {out sd gnd}
     MNIU  nfet 1    0.5 1  {nunder under_enable gnd}
-    MNU1C nfet 8    1   1  {y0 vcn yc}
+    MNU1C nfet 24   1   1  {y0 vcn yc}
     MNCR  nfet 20   2   10 {ycl ycl ycr}
     MNYR  nfet 1    0.5 1  {ycr ycr gnd}
     MNCL  nfet 4    2   1  {vin ycl y0}
     MNH2  nfet 1    0.5 1  {ycl nunder gnd}
-    MNYD  nfet 1    0.5 1  {y0 y0 gnd}
+    MNYD  nfet 1    2.5 1  {y0 y0 gnd}
     MNFY  nfet 8    0.5 1  {fyc y0 gnd}
     MNFYC nfet 8    0.5 1  {fd vcn fyc}
     MNPDD nfet 1    0.5 1  {pdd pdd gnd}
     MNPDS nfet 8    2   1  {pdd nbb gnd}
     MNPD  nfet 8    0.5 1  {pg pdd gnd}
-    MNO1C nfet 8    1   1  {a0 vcn oc}
+    MNO1C nfet 24   1   1  {a0 vcn oc}
     MNAR  nfet 2    2   1  {acl nbb gnd}
     MNSD  nfet 4    0.5 1  {sd sd gnd}
     MNUY  nfet 2    0.5 1  {pud sd gnd}
@@ -104,9 +104,10 @@ set chains {
 }
 
 # Capacitors above CM, row by row from the bottom: side, top plate net,
-# bottom plate net
+# bottom plate net. The detector nodes take the top plates of CDU and CDO,
+# so the substrate capacitance of the bottom plates loads sense instead.
 set capacitors {
-    {CDU 27 sense gu  CDO 27 sense go}
+    {CDU 40 gu sense  CDO 40 go sense}
     {CC 22.4 in pgate  CDVN 22.4 vcn gnd  CDNB 16 nbb gnd}
     {CDVP 22.4 vin vcp  CDPB 16 vin ibias}
 }

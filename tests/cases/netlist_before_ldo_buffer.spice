@@ -1,5 +1,6 @@
 * ldo_buffer as drawn with net labels only, written by xschem (make netlists) from cells/ldo_buffer.sch of commit a204c7d
 * tests/same_circuit.test holds the redrawn schematic to it
+* CDU and CDO turned over since, gu and go on the top plate so that the bottom plate's substrate capacitance loads sense instead
 .subckt ldo_buffer vin gnd in pg out sense over_enable under_enable ibias iadapt
 *.PININFO vin:B gnd:B in:I pg:O out:B sense:I over_enable:I under_enable:I ibias:B iadapt:O
 XMPBB ibias ibias vin vin sky130_fd_pr__pfet_g5v0d10v5 L=2 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
@@ -60,7 +61,7 @@ XMPUBC nub vcp nubc vin sky130_fd_pr__pfet_g5v0d10v5 L=1 W=4 nf=1 ad='int((nf+1)
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMNUB nub nub gnd gnd sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XCDU sense gu sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1 m=1
+XCDU gu sense sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1 m=1
 XRDU1 rdu nub gnd sky130_fd_pr__res_high_po W=0.35 L=540 mult=1 m=1
 XRDU2 gu rdu gnd sky130_fd_pr__res_high_po W=0.35 L=540 mult=1 m=1
 XMNSU gu nunder nub gnd sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
@@ -81,7 +82,7 @@ XMPOBC nob vcp nobc vin sky130_fd_pr__pfet_g5v0d10v5 L=1 W=2 nf=1 ad='int((nf+1)
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMNOB nob nob gnd gnd sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XCDO sense go sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1 m=1
+XCDO go sense sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1 m=1
 XRDO1 rdo nob gnd sky130_fd_pr__res_high_po W=0.35 L=540 mult=1 m=1
 XRDO2 go rdo gnd sky130_fd_pr__res_high_po W=0.35 L=540 mult=1 m=1
 XMNSO go nover nob gnd sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
