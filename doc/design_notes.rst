@@ -442,6 +442,19 @@ Detector gates divided the coupling
    extracted core is 112.2 mV of undershoot (ss_hot, 2.3 V) and 109.4 mV of
    overshoot (ff_hot, 5.0 V).
 
+Loop operating point lost at ff_cold with the weaker y0 diode
+   With MNYD at L = 2.5 um, ``loop`` on the schematic found no regulating
+   operating point at ff_cold, 0.1 mA and 5.0 V. The operating point search
+   fell back to its transient and settled at 0.92 V, with the feedback at
+   0.61 V and ``over_enable`` low. Both the present buffer and the earlier
+   one hold that state when the search starts next to it, so the state is
+   not new, and which one the search reaches from the bench's node sets
+   changes with small edits of the deck. The extracted core finds the
+   regulating point there (76.5 deg), the other 39 points of the schematic
+   give 54.3 deg or more, and ``startup`` at ff_cold reaches regulation in
+   17.2 us at 0.1 mA and 5.0 V (schematic). The node sets of ``loop`` were
+   left as they are.
+
 Short detector devices idled the feed
    With MNU1 and MNUB at L = 0.5 um, the feed idled at 208 uA at ss_cold
    (``paths`` deck on the schematic). The mirror from the reference diode,

@@ -84,4 +84,12 @@ Result, whole regulator
    overshoot is 96.2 mV (96.1 before, ff_hot, 0.1 mA), and the open brownout
    recovery 7.08 us (7.28 before, ss_hot, 5.0 V). The ground current at tt
    is 70.6 uA on the schematic (not run before the change). The light-load
-   undershoot row is still open. Kept.
+   undershoot row is still open. ``loop`` at every corner on the schematic
+   (``signoff sim signoff/ldo.toml loop --corner
+   tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 2``) gave 54.3 deg or
+   more at 39 of its 40 points and no regulating operating point at ff_cold,
+   0.1 mA and 5.0 V, where the extracted core
+   (``signoff sim signoff/ldo.toml loop --corner ff_cold -j 2``) gives
+   76.5 deg (design notes, "Loop operating point lost at ff_cold with the
+   weaker y0 diode"). ``startup`` at ff_cold, tt and ss_cold on the
+   schematic meets every row. Kept.
