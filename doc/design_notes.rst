@@ -966,6 +966,19 @@ Model error grew with the temperature-dependent tail
    not yet found. The overshoot and loop figures of the model are printed,
    not bound.
 
+Model paths led the transistors after the detector change
+   With the 3.2 pF detectors and the weaker ``y0`` diode the model bench at
+   tt gave an undershoot error of 27.7 % (model 50.6 mV against 70.0 mV,
+   ``signoff sim signoff/ldo.toml model --corner tt`` on the extracted
+   core). The feed now switches on within a few millivolts, at 41 mV on the
+   slow ramp of the fit and at 78 mV on the fast one, which is a dead time of
+   about 9 ns. Two poles let the fitted current start well before that on the
+   fast edge of the load step. Each path's lag is now four equal poles, which
+   come closer to a dead time, and the same run gives 3.2 % (67.7 against
+   70.0 mV) and an overshoot error of 14.5 %. The fitted ``down`` path is
+   still a step at 117 mV with no decay, because the pg pull-down follows the
+   feed gate as a switch, and below its trip it has no effect on this step.
+
 Schematic drawings
 ------------------
 

@@ -25,6 +25,7 @@ module ldo(vin, vout, vsense, vref, gnd);
     // path currents after the first and second halves of their lags, and
     // the adaptive bias after its lag, 1 V for 1 A
     electrical feed_half, sink_half, down_half, up_half;
+    electrical feed_q1, feed_q2, sink_q1, sink_q2, down_q1, down_q2, up_q1, up_q2;
     electrical feed, sink, down, up, adapt;
 
     // adaptive share after the amplifier's slow mirror
@@ -192,23 +193,39 @@ module ldo(vin, vout, vsense, vref, gnd);
         down_target = V(under_enable, gnd) * `bounded(`softplus(fall - down_trip, path_knee), down_gain, down_bound);
         sink_target = V(over_enable, gnd) * `bounded(`softplus(rise - sink_trip, path_knee), sink_gain, sink_bound);
         up_target = V(over_enable, gnd) * `bounded(`softplus(rise - up_trip, path_knee), up_gain, up_bound);
-        // two equal poles stand for each path's delay
-        I(feed_half, gnd) <+ V(feed_half, gnd) - feed_target;
-        I(feed_half, gnd) <+ ddt(0.5 * feed_lag * V(feed_half, gnd));
+        // four equal poles stand for each path's delay
+        I(feed_q1, gnd) <+ V(feed_q1, gnd) - feed_target;
+        I(feed_q1, gnd) <+ ddt(0.25 * feed_lag * V(feed_q1, gnd));
+        I(feed_q2, gnd) <+ V(feed_q2, feed_q1);
+        I(feed_q2, gnd) <+ ddt(0.25 * feed_lag * V(feed_q2, gnd));
+        I(feed_half, gnd) <+ V(feed_half, feed_q2);
+        I(feed_half, gnd) <+ ddt(0.25 * feed_lag * V(feed_half, gnd));
         I(feed, gnd) <+ V(feed, feed_half);
-        I(feed, gnd) <+ ddt(0.5 * feed_lag * V(feed, gnd));
-        I(down_half, gnd) <+ V(down_half, gnd) - down_target;
-        I(down_half, gnd) <+ ddt(0.5 * down_lag * V(down_half, gnd));
+        I(feed, gnd) <+ ddt(0.25 * feed_lag * V(feed, gnd));
+        I(down_q1, gnd) <+ V(down_q1, gnd) - down_target;
+        I(down_q1, gnd) <+ ddt(0.25 * down_lag * V(down_q1, gnd));
+        I(down_q2, gnd) <+ V(down_q2, down_q1);
+        I(down_q2, gnd) <+ ddt(0.25 * down_lag * V(down_q2, gnd));
+        I(down_half, gnd) <+ V(down_half, down_q2);
+        I(down_half, gnd) <+ ddt(0.25 * down_lag * V(down_half, gnd));
         I(down, gnd) <+ V(down, down_half);
-        I(down, gnd) <+ ddt(0.5 * down_lag * V(down, gnd));
-        I(sink_half, gnd) <+ V(sink_half, gnd) - sink_target;
-        I(sink_half, gnd) <+ ddt(0.5 * sink_lag * V(sink_half, gnd));
+        I(down, gnd) <+ ddt(0.25 * down_lag * V(down, gnd));
+        I(sink_q1, gnd) <+ V(sink_q1, gnd) - sink_target;
+        I(sink_q1, gnd) <+ ddt(0.25 * sink_lag * V(sink_q1, gnd));
+        I(sink_q2, gnd) <+ V(sink_q2, sink_q1);
+        I(sink_q2, gnd) <+ ddt(0.25 * sink_lag * V(sink_q2, gnd));
+        I(sink_half, gnd) <+ V(sink_half, sink_q2);
+        I(sink_half, gnd) <+ ddt(0.25 * sink_lag * V(sink_half, gnd));
         I(sink, gnd) <+ V(sink, sink_half);
-        I(sink, gnd) <+ ddt(0.5 * sink_lag * V(sink, gnd));
-        I(up_half, gnd) <+ V(up_half, gnd) - up_target;
-        I(up_half, gnd) <+ ddt(0.5 * up_lag * V(up_half, gnd));
+        I(sink, gnd) <+ ddt(0.25 * sink_lag * V(sink, gnd));
+        I(up_q1, gnd) <+ V(up_q1, gnd) - up_target;
+        I(up_q1, gnd) <+ ddt(0.25 * up_lag * V(up_q1, gnd));
+        I(up_q2, gnd) <+ V(up_q2, up_q1);
+        I(up_q2, gnd) <+ ddt(0.25 * up_lag * V(up_q2, gnd));
+        I(up_half, gnd) <+ V(up_half, up_q2);
+        I(up_half, gnd) <+ ddt(0.25 * up_lag * V(up_half, gnd));
         I(up, gnd) <+ V(up, up_half);
-        I(up, gnd) <+ ddt(0.5 * up_lag * V(up, gnd));
+        I(up, gnd) <+ ddt(0.25 * up_lag * V(up, gnd));
         I(vin, vout) <+ V(feed, gnd);
         I(pg, gnd) <+ V(down, gnd) * to_ground;
         I(vout, gnd) <+ V(sink, gnd);

@@ -282,10 +282,12 @@ proc fit::mean_square {response measured scale} {
 #
 # Direction 1 reads a fall of sense, -1 a rise. The detector memory follows
 # sense with tau, the target is the bounded excess over the trip, and the
-# output follows the target through two poles at twice the inverse lag.
+# output follows the target through four poles at four times the inverse lag.
 proc fit::path_response {times sense direction trip gain bound lag tau knee} {
     set memory [lindex $sense 0]
-    set half 0.0
+    set first 0.0
+    set second 0.0
+    set third 0.0
     set output 0.0
     set previous [lindex $times 0]
     set result {}
@@ -295,9 +297,11 @@ proc fit::path_response {times sense direction trip gain bound lag tau knee} {
         set memory [expr {$memory + ($value - $memory) * (1.0 - exp(-$step / $tau))}]
         set movement [expr {$direction * ($memory - $value)}]
         set target [bounded [softplus [expr {$movement - $trip}] $knee] $gain $bound]
-        set weight [expr {1.0 - exp(-2.0 * $step / $lag)}]
-        set half [expr {$half + ($target - $half) * $weight}]
-        set output [expr {$output + ($half - $output) * $weight}]
+        set weight [expr {1.0 - exp(-4.0 * $step / $lag)}]
+        set first [expr {$first + ($target - $first) * $weight}]
+        set second [expr {$second + ($first - $second) * $weight}]
+        set third [expr {$third + ($second - $third) * $weight}]
+        set output [expr {$output + ($third - $output) * $weight}]
         lappend result $output
     }
     return $result

@@ -168,7 +168,7 @@ diode current against a class-AB pull-up, which the coupled input swing scales;
 `pg` with Cm, the pass gate capacitances and its conductance; the pass device
 by a fitted square law and triode law; the divider; the window enables; and
 each transient path as its trip level, bounded transconductance and a lag of
-two poles. It is continuous-time throughout.
+four poles. It is continuous-time throughout.
 
 The `model` bench (`scripts/model.tcl`, a command bench) characterises the
 blocks at the corner it runs at, through the extracted core and the
