@@ -92,4 +92,10 @@ Result, whole regulator
    (``signoff sim signoff/ldo.toml loop --corner ff_cold -j 2``) gives
    76.5 deg (design notes, "Loop operating point lost at ff_cold with the
    weaker y0 diode"). ``startup`` at ff_cold, tt and ss_cold on the
-   schematic meets every row. Kept.
+   schematic meets every row. On the extracted core at every corner,
+   ``signoff sim signoff/ldo.toml psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2``
+   gave 43.1 dB at 10 kHz at worst (ss_cold, 5.0 V), and
+   ``signoff sim signoff/ldo.toml regulation --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2``
+   met every regulation row, with 1.7962 to 1.8204 V nominal and a
+   three-sigma band of 1.7794 to 1.8499 V. These two were not run before
+   the change. Kept.
