@@ -462,6 +462,22 @@ Short detector devices idled the feed
    at that length, and MNU1 fell below its threshold at rest. L = 1 um was
    kept.
 
+Pull-down ramp and light-load undershoot set by y0
+   The pg pull-down reached a tenth of its bound after 98.6 mV of ``sense``
+   on the 4.5 V/us ramp (``paths``, ss_hot, schematic; 118.8 mV on the
+   extracted buffer), and the undershoot from 0.1 to 50 mA was 192.3 mV on
+   the schematic and 246.8 mV on the extracted core (``load_step``,
+   ss_hot, 2.3 V). A drive of three quarters or the whole of the feed gate
+   current, with the dead zone at 0.5 uA in the second case, and a drive
+   mirrored straight from ``y0`` moved the ramp figures by 1.5 to 4 mV and
+   brought the undershoot on the schematic to 179.7, 160.7 and 193.7 mV.
+   Both pull-down drives wait for ``y0``, which at 40 mV of ``sense``
+   carries only four times its rest current, and a dead zone small enough
+   to act there turns the pull-down on at rest at ff_hot and 5.0 V. On the
+   extracted buffer the 30 fF of wiring on ``y0`` costs about 40 mV of
+   the light-load undershoot, more than any pull-down below the strength
+   that rang at 5.0 V gains back. None was kept (``doc/attempts/pulldown_*.rst``).
+
 Pass device and load
 --------------------
 
