@@ -231,7 +231,7 @@ Brownout at 5.0 V
    gate of the pull-up MPO lags the rising supply through its RC bias and MPO
    pushes 17.7 uA into ``pg`` against 5.1 uA at rest (ff_hot). A ten times
    faster RC leaves the output 60 mV high instead. The fix belongs to the
-   buffer, so the row stays in ``signoff/pending``. At 2.3 V the output holds
+   buffer (note "Pull-up gate lagged a supply return"). At 2.3 V the output holds
    1.77 V or more at 2.0 V and recovers within 0.6 us with or without the
    window comparator. With the dip taken to 1.8 V (output at 1.58 V, ss_hot,
    2.3 V) the sink held the output below 1.746 V for 2.76 us after the return
@@ -343,6 +343,27 @@ Pull-up with the input collapsed
    then dipped the output to 1.43 V. It was not kept. The start-up rows are
    met at every corner (61.6 mV of overshoot at worst, ff_hot), so the budget
    row stays in ``signoff/pending``.
+
+Pull-up gate lagged a supply return
+   On the brownout return at 0.5 V/us (``brownout``, ss_hot, 5.0 V) the
+   output sat about 70 mV low for the 6 us of the ramp and recovered 7.08 us
+   after the return (schematic). ``pgate`` followed the supply through
+   500 kohm and the 1 pF of CC, about 0.5 us, so it lagged by about 0.25 V
+   and MPO pushed three times its rest current into ``pg``. RPG1 and RPG2
+   are now 75 um each (about 140 kohm), which takes the recovery to 0.77 us
+   on the schematic. With only that change the output overshot by 669 mV at
+   ff_hot and 866 mV at ss_hot on the 10 us start-up ramp at 0.1 mA and
+   5.0 V (``startup``, schematic), because MPO at its rest current no
+   longer lifted ``pg`` with the supply. A pull-up from the supply slope
+   covers this: CSR (1 pF) feeds the sense diode MNSR, and MNSRM sinks twice
+   its current from ``pud``, so MPPU lifts ``pg`` by about 7 uA at
+   0.5 V/us and rests inside the MPUS dead zone. The start-up overshoot is
+   100.1 mV at worst (ff_hot) and the brownout recovery 0.30 to 0.71 us at
+   every corner on the schematic, 0.83 us at ss_hot and 5.0 V on the
+   extracted core. The class-AB peak of ``buffer`` at ff_cold fell from 113
+   to 66 uA with the shorter time constant, and the overshoot of the load
+   step moved by less than 10 mV (attempt record
+   ``doc/attempts/brownout_1_short_pgate_bias.rst``).
 
 Paths acted only after 90 to 130 mV
    On a 4.5 V/us ramp of ``sense`` at ss_hot (``paths``, first cut) the feed

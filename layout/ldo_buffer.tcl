@@ -45,6 +45,8 @@ set transistors {
     MNAR  nfet 2    2   1  {acl nbb gnd}
     MNSD  nfet 4    0.5 1  {sd sd gnd}
     MNUY  nfet 2    0.5 1  {pud sd gnd}
+    MNSR  nfet 1    1   1  {sr sr gnd}
+    MNSRM nfet 2    1   1  {pud sr gnd}
     MPBB  pfet 8    2   1  {ibias ibias vin}
     MPNB  pfet 4    2   1  {nbc ibias vin}
     MPNBC pfet 4    1   1  {nbb vcp nbc}
@@ -84,6 +86,7 @@ set transistors {
     MPUD  pfet 1    1   1  {pud pud vin}
     MPUS  pfet 1    2   1  {pud ibias vin}
     MPPU  pfet 8    1   1  {pg pud vin}
+    MPSRB pfet 1    8   1  {sr ibias vin}
 }
 
 # Interdigitated array of the input mirror: finger width and length, the net
@@ -100,7 +103,7 @@ set arrays {
 set chains {
     RU 0.35 30 36 gu nub
     RO 0.35 30 36 go nob
-    RP 0.35 30 18 pgate pab
+    RP 0.35 25 6 pgate pab
 }
 
 # Capacitors above CM, row by row from the bottom: side, top plate net,
@@ -109,7 +112,7 @@ set chains {
 set capacitors {
     {CDU 40 gu sense  CDO 40 go sense}
     {CC 22.4 in pgate  CDVN 22.4 vcn gnd  CDNB 16 nbb gnd}
-    {CDVP 22.4 vin vcp  CDPB 16 vin ibias}
+    {CDVP 22.4 vin vcp  CDPB 16 vin ibias  CSR 22.4 vin sr}
 }
 set miller_side 70
 
@@ -118,9 +121,9 @@ set miller_side 70
 # node stand together in the right half of the first three rows.
 set rows {
     nfet {MNCR MNYR MNBAL MNA MNOB MNUB MNU1 MNIV MNAR MNO1L MNO1 MNO1C MNSO
-          MNSD MNUY MNSK}
+          MNSD MNUY MNSRM MNSR MNSK}
     pfet {MPIV MPOBC MPNBC MPUBC MPIU MPSU MPFD MPPY MPF MPU1C MPPYC MPO1C MPAR
-          MPCL MPH4 MPAD MPH3 MPSY MPSYC MPSO MPUD MPUS MPPU}
+          MPCL MPH4 MPAD MPH3 MPSY MPSYC MPSO MPUD MPUS MPPU MPSRB}
     nfet {MNSU MNFYC MNFY MNYD MNCL MNH1 MNU1C MNPDD MNPDS MNPD MNIU MNH2 MNCP
           MNCB}
     pfet {MPCR MPU1 MPBB MPO1 MPNB MPCB MPUB MPOB MPYR MPCP MPINC MPABA MPIN
