@@ -361,8 +361,8 @@ Pull-up gate lagged a supply return
    100.1 mV at worst (ff_hot) and the brownout recovery 0.30 to 0.71 us at
    every corner on the schematic, 0.83 us at ss_hot and 5.0 V on the
    extracted core. The class-AB peak of ``buffer`` at ff_cold fell from 113
-   to 66 uA with the shorter time constant, and the overshoot of the load
-   step moved by less than 10 mV (attempt record
+   to 66 uA with the shorter time constant, and the worst overshoot of the
+   load step fell from 120.2 to 110.2 mV on the schematic (attempt record
    ``doc/attempts/brownout_1_short_pgate_bias.rst``).
 
 Paths acted only after 90 to 130 mV

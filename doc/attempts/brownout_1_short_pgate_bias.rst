@@ -1,5 +1,5 @@
 Brownout recovery, attempt 1: shorter pull-up gate bias and a pull-up from the supply slope
-==========================================================================================
+===========================================================================================
 
 Change
    RPG1 and RPG2 of ``ldo_buffer`` went from L = 270 to 75 um (about
@@ -44,32 +44,33 @@ Runs
 
 Result
 
-   ================================= ============= ============= ============= ==========
-   Figure                            before, sch.  short RC only,  with slope     limit
-                                                   sch.            pull-up, sch.
-   ================================= ============= ============= ============= ==========
-   Brownout recovery, worst          7.08 us,      0.77 us,      0.71 us,      1 us max
-                                     ss_hot 5.0 V  ss_hot 5.0 V  ss_hot 5.0 V
-   Brownout overshoot, worst                       98.0 mV,      95.0 mV,      180 mV max
-                                                   ff_hot 2.3 V  ff_hot 2.3 V
-   Start-up overshoot, ff_hot,       96.1 mV (1)   669.0 mV      100.1 mV      180 mV max
+   ================================= ============= ============== ============== ==========
+   Figure                            before, sch.  short RC only, with slope     limit
+                                                   sch.           pull-up, sch.
+   ================================= ============= ============== ============== ==========
+   Brownout recovery, worst          7.08 us,      0.77 us,       0.71 us,       1 us max
+                                     ss_hot 5.0 V  ss_hot 5.0 V   ss_hot 5.0 V
+   Brownout overshoot, worst         61.6 mV at    98.0 mV,       95.0 mV,       180 mV max
+                                     ss_hot 5.0 V  ff_hot 2.3 V   ff_hot 2.3 V
+   Start-up overshoot, ff_hot,       96.1 mV (1)   669.0 mV       100.1 mV       180 mV max
    0.1 mA, 5.0 V
-   Start-up overshoot, ss_hot,                     865.8 mV      0.2 mV        180 mV max
+   Start-up overshoot, ss_hot,       not run       865.8 mV       0.2 mV         180 mV max
    0.1 mA, 5.0 V
-   ``psrr_10k``, ss_cold, 5.0 V      45.3 dB       47.8 dB       47.8 dB       40 dB min
-   ``psrr_1m``, ss_cold, 5.0 V       7.33 dB       6.57 dB       6.56 dB       20 dB min
-   Undershoot, worst                 97.1 mV (1)   97.1 mV,      97.1 mV,      200 mV max
-                                                   ss_hot 2.3 V  ss_hot 2.3 V
-   Overshoot, worst                  120.2 mV (1)  110.6 mV,     110.2 mV,     200 mV max
-                                                   ff_hot 2.3 V  ff_hot 2.3 V
-   ``undershoot_light``, worst       192.3 mV (1)  192.3 mV      192.3 mV      200 mV max
-   Ten samples, ss_hot, 5.0 V        72.2 to 84.1 /72.2 to 84.1 /72.2 to 84.1 /
-   (undershoot / overshoot)          63.5 to       66.8 to       62.3 to
-                                     100.4 mV (1)  100.0 mV      100.4 mV
-   Phase margin, ff_hot, worst       54.3 deg (1)  65.7 deg      65.7 deg      45 deg min
-   ``buffer`` ``ipu_peak_ua``,       113.4 uA      not run       66.2 uA
+   ``psrr_10k``, ss_cold, 5.0 V      45.3 dB       47.8 dB        47.8 dB        40 dB min
+   ``psrr_1m``, ss_cold, 5.0 V       7.33 dB       6.57 dB        6.56 dB        20 dB min
+   Undershoot, worst                 97.1 mV (1)   97.1 mV,       97.1 mV,       200 mV max
+                                                   ss_hot 2.3 V   ss_hot 2.3 V
+   Overshoot, worst                  120.2 mV (1)  110.6 mV,      110.2 mV,      200 mV max
+                                                   ff_hot 2.3 V   ff_hot 2.3 V
+   ``undershoot_light``, worst       192.3 mV (1)  192.3 mV       192.3 mV       200 mV max
+   Ten samples, ss_hot, 5.0 V,       72.2 to 84.1  72.2 to 84.1   72.2 to 84.1
+   undershoot, mV
+   Ten samples, ss_hot, 5.0 V,       63.5 to       66.8 to        62.3 to
+   overshoot, mV                     100.4 (1)     100.0          100.4
+   Phase margin, ff_hot, worst       54.3 deg (1)  65.7 deg       65.7 deg       45 deg min
+   ``buffer`` ``ipu_peak_ua``,       113.4 uA      not run        66.2 uA
    ff_cold                           (extracted)
-   ================================= ============= ============= ============= ==========
+   ================================= ============= ============== ============== ==========
 
    (1) from the record of the detector change
    (``detector_1_coupling_weak_diode.rst``), schematic.
