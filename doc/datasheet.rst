@@ -82,21 +82,23 @@ The second table compares the behavioural model with the transistors on the
 same load step (1 to 30 mA and back, 300 ns edges) at each corner's own
 supply. The model's parameters are fitted at that corner by the model bench,
 and its phase margins and unity-gain frequencies are the model's own. The
-model reads the loop less stable than the transistors do: at tt (model bench
-in the CI run on commit f3ba241, transistors from ``make curves`` on the same
-commit, both at 3.3 V on the extracted core) its phase
-margin at 0.1 and 50 mA is 40.4 and 37.7 degrees against 77.5 and 56.1 on the
-transistors, and its unity-gain frequency at 0.1 mA is 0.72 MHz against
-0.28 MHz. The model's class-AB coupling adds to the buffer's gain above about
-0.2 MHz, and its adaptive bias is interpolated between the 1 and 30 mA fits
-(design notes, "Model error grew with the temperature-dependent tail").
-Use the model for load-step and large-signal work, and the transistors for
+model reads the loop less stable than the transistors do. At tt its phase
+margin at 50 mA is 39.5 degrees (model bench, ``signoff sim signoff/ldo.toml
+model --corner tt`` on the extracted core of commit 3647e83, the circuit of
+commit 74568cd), while the transistors' worst over every corner, supply and
+load is 61.4 degrees in the CI run on commit 74568cd. The model's class-AB
+coupling adds to the buffer's gain above about 0.2 MHz, and its adaptive bias
+is interpolated between the 1 and 30 mA fits (design notes, "Model error grew
+with the temperature-dependent tail"). At ss_cold the CI run's model
+undershoot is 260.8 % off the transistors', a miss of the stretch row that has
+not been looked into. Use the model for load-step and large-signal work, and the transistors for
 stability.
 
 Typical curves
 --------------
 
-The curves are from ``make curves`` on commit f3ba241, which
+The curves are from ``make curves`` on commit 3647e83 (the circuit of commit
+74568cd), which
 runs each bench at tt (27 C) on the extracted core, at 3.3 V unless the
 caption names another supply, and plots it with ``scripts/curves.tcl``.
 
@@ -152,9 +154,13 @@ Model records
 The records below are too long for CI and come from the Verilog-A model alone
 (``model/ldo.va``, fitted at tt and 3.3 V). Loads below 1 mA and above 30 mA
 lie outside the two points the model's adaptive bias is fitted at, so they
-extrapolate it. At tt the model's undershoot on the 1 to 30 mA step is within
-13.2 % of the transistors' and its overshoot is 80 % high (119.5 against
-66.2 mV), so the overshoot columns overstate the transistors.
+extrapolate it. They were made with ``make model-records`` on commit f3ba241,
+before the 3.2 pF detectors, the pull-up gate change and the four-pole path
+lags, and have not been remade since, so they describe that earlier circuit.
+There the model's undershoot on the 1 to 30 mA step was within 13.2 % of the
+transistors' and its overshoot 80 % high (119.5 against 66.2 mV). On the
+present circuit the model bench at tt gives 8.4 % on the undershoot and 6.7 %
+on the overshoot (CI run on commit 74568cd).
 
 .. include:: model_records.rst
 

@@ -363,7 +363,11 @@ Pull-up gate lagged a supply return
    extracted core. The class-AB peak of ``buffer`` at ff_cold fell from 113
    to 66 uA with the shorter time constant, and the worst overshoot of the
    load step fell from 120.2 to 110.2 mV on the schematic (attempt record
-   ``doc/attempts/brownout_1_short_pgate_bias.rst``).
+   ``doc/attempts/brownout_1_short_pgate_bias.rst``). In the CI run on
+   commit 3647e83 the extracted core recovers within 1 us at nine of the
+   ten points but takes 5.03 us at ss_cold and 5.0 V, a corner the schematic
+   met, so the row stays in ``signoff/pending``. The cause at that corner
+   has not been looked into.
 
 Paths acted only after 90 to 130 mV
    On a 4.5 V/us ramp of ``sense`` at ss_hot (``paths``, first cut) the feed

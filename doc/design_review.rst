@@ -9,7 +9,7 @@ finding with its failing case, its severity, the fix and the run that covers it.
 
 The later review of the first transistor-level cut added R15 to R23. Present
 results come from one run of ``.ci/run`` (``make check``, which runs ``signoff
-run`` on ``signoff/core.toml`` and ``signoff/ldo.toml``) on commit f3ba241 in a
+run`` on ``signoff/core.toml`` and ``signoff/ldo.toml``) on commit 74568cd in a
 fresh clone with an empty HOME on 2026-12-23. In that run the three core cells
 (``ldo_bias``, ``ldo_ea``, ``ldo_buffer``) are drawn and extracted, and the pass
 device and the divider are schematics with wire loads. Where a row is listed in
@@ -38,19 +38,19 @@ named in ``doc/design_notes.rst``.
      - serious
      - AC-coupled current comparators with gain ahead of each output device.
      - ``paths`` rows ``pulldown_20ns``, ``pullup_20ns``, idle rows; ``load_step`` rows ``undershoot``, ``overshoot``
-     - Load step met (133.5 mV undershoot at worst). The first plan's 10 ns and 20 ns rows are retired; the idle rows are met (0.61 uA feed at ss_hot). The bound rows are pending, see R20
+     - Load step met (111.9 mV undershoot at worst). The first plan's 10 ns and 20 ns rows are retired; the idle rows are met (0.42 uA feed at ss_hot). The pull-down bound is met and the pull-up bound is pending, see R20
    * - R3
      - A 29 ns reaction time on the 96.7 mA/us edge leaves a deficit of about 760 pC.
      - serious
      - Budget as a transconductance of at least 0.15 S from ``sense`` to the output current.
      - ``paths`` row ``feed_transconductance``; ``load_step`` rows ``undershoot``, ``undershoot_stretch``
-     - Undershoot met. The feed slope is 0.027 S at ss_hot against 0.15 (``feed_transconductance``, pending): the ratio of 400 gave way to a clamped node with a ratio of 200. The 100 mV stretch goal is missed (61.5 to 133.5 mV)
+     - Undershoot met (111.9 mV at worst, ss_hot, 2.3 V). The feed slope is met, 0.231 S at ss_hot against 0.15, with the y0 diode at L = 2.5 um (``doc/attempts/detector_1_coupling_weak_diode.rst``). The 100 mV stretch goal is missed
    * - R4
      - A high-pass just above the edge time loses drive during the ramp.
      - moderate
      - Time constant at least 1.5 us.
      - ``paths`` rows ``undershoot_highpass``, ``overshoot_highpass``, ``detector_ramp_ratio``
-     - Time constants met (2.47 us and more). The ratio is 0.730 against 0.9 (pending)
+     - Met. Time constants 4.4 us and more, ratio 0.923 at ss_cold with 3.2 pF coupling and smaller detector gates
    * - R5
      - Weak-inversion gm falls as 1/T while the amplifier's gm rose, so the light-load phase margin fell to 27 to 44 deg at the fast corners.
      - serious
@@ -68,13 +68,13 @@ named in ``doc/design_notes.rst``.
      - serious
      - Cm from ``pg`` to ``out``; the buffer lifts ``pg`` on the ramp.
      - ``startup`` row ``startup_overshoot``; ``buffer`` row ``buffer_pullup``
-     - Start-up overshoot met, 27.6 mV at worst (ss_hot, 50 mA). The 40 uA sustained pull-up budget is pending (7.0 uA at ff_cold)
+     - Start-up rows met. The 40 uA sustained pull-up budget is pending (7.0 uA at ff_cold); three attempts are recorded (``doc/attempts/buffer_pullup_*``), and the first met it on the schematic but is not drawn
    * - R8
      - The planned model had no slew limits, so the transistors lag it by 17 to 23 ns.
      - serious
      - Model with current clamps, node capacitances and detector delays.
      - ``model`` bench, row ``model_undershoot``
-     - Met at tt, 13.2 % (model 78.1 mV against 90.0 mV on the extracted core). The stretch row at every corner gives 12.3 to 14.0 %. The model's overshoot (80 % high at tt) and loop figures are printed, not bound
+     - Met at tt, 8.4 % after each path's lag became four poles (design notes, "Model paths led the transistors after the detector change"). The stretch row at every corner misses at ss_cold (260.8 %), not looked into
    * - R9
      - Rows with both supplies already run fast and hot at 2.3 V, which the plan had listed as a make target.
      - moderate
@@ -86,7 +86,7 @@ named in ``doc/design_notes.rst``.
      - serious
      - Feed device on ``out`` with 3 mA within 10 ns, ``pg`` pull-down of 400 uA within 20 ns, release within 5 ns.
      - ``paths`` rows ``feed_10ns``, ``pulldown_20ns``, the release rows; ``load_step`` row ``undershoot``
-     - Undershoot met (133.5 mV at worst). The 10 ns, 20 ns and release rows are retired by R19 and R20
+     - Undershoot met (111.9 mV at worst). The 10 ns, 20 ns and release rows are retired by R19 and R20
    * - R11
      - An AC-coupled overshoot detector reads the start-up ramp as an overshoot and holds the output back.
      - serious
@@ -140,13 +140,13 @@ named in ``doc/design_notes.rst``.
      - serious
      - Project rows at 150 mV on both figures; the core drawn and the rows run on the extracted core.
      - ``load_step`` rows ``undershoot_margin``, ``overshoot_margin``, ``undershoot``, ``overshoot`` on the extracted core
-     - Met on the extracted core: 133.5 mV (ss_hot, 2.3 V) and 114.0 mV (ff_hot, 5.0 V), against 150
+     - Met on the extracted core: 111.9 mV (ss_hot, 2.3 V) and 115.7 mV (ff_hot, 2.3 V), against 150
    * - R17
      - Steps from the 0.1 mA minimum load reached 228 to 305 mV.
      - serious
      - Project rows for 0.1 to 30 mA and 0.1 to 50 mA at every corner.
      - ``load_step`` rows ``undershoot_light``, ``overshoot_light``
-     - 0.1 to 30 mA met at every corner. 0.1 to 50 mA undershoot 294.7 mV (ss_hot, 2.3 V), pending; overshoot met, 168.0 mV at worst
+     - 0.1 to 50 mA undershoot 246.9 mV (ss_hot, 2.3 V), out of reach after three recorded attempts (``doc/attempts/pulldown_*``); the overshoot from the minimum load is met, 137.7 mV at worst
    * - R18
      - Every leaf schematic is a grid of unwired devices joined by net labels.
      - moderate
@@ -158,13 +158,13 @@ named in ``doc/design_notes.rst``.
      - serious
      - Clamped comparator nodes; trip measured on a 4.5 V/us ramp of ``sense`` from rest.
      - ``paths`` rows ``feed_ramp_tenth``, ``feed_ramp_half`` and the same for pull-down, sink and pull-up, at ss_hot and ss_cold
-     - Pending after three recorded attempts: a tenth of the feed's bound after 106.7 mV and half after 121.5 mV at ss_hot (184 and 197 mV in the first cut); the sink after 168.3 and 196.7 mV
+     - Out of reach after three recorded attempts each: a tenth of the feed's bound after 106.7 mV and half after 116.1 mV at ss_hot (184 and 197 mV in the first cut), the sink after 128.3 and 151.7 mV, the pull-down after 119.7 and 122.9 mV. The pull-up (146.3 and 156.6 mV) has no recorded attempt and is pending
    * - R20
      - A 54 uA pull-down lets the pass current rise at only 45 mA/us at 1 mA.
      - serious
      - pg pull-down and pull-up bounded near 150 uA, as far as the ringing of the paths at 5.0 V allows.
      - ``paths`` rows ``pulldown_bound``, ``pullup_bound``; ``load_step``
-     - Pending: pull-down 149.8 uA (ss_cold) and pull-up 122.6 uA (ss_hot) against 160, the pull-up out of reach after three recorded attempts (``doc/attempts/pullup_*``). The load step is met
+     - Pull-down met, 195.3 uA at ss_cold, after the detector change. Pull-up 131.3 uA at ss_hot against 160, out of reach after three recorded attempts (``doc/attempts/pullup_*``). The load step is met
    * - R21
      - From 0.1 mA about 0.8 to 1.3 mA of pull-down would be needed.
      - serious
@@ -182,4 +182,4 @@ named in ``doc/design_notes.rst``.
      - moderate
      - Slow window comparator (``over_enable`` above 0.98 vref, ``under_enable`` below 1.02 vref, 0.5 to 1.1 us response).
      - ``ea`` rows ``window_low``, ``window_high``, ``window_response``, ``enables_wait``; ``brownout`` rows; ``startup`` rows
-     - Window edges 0.973 to 0.986 and 1.014 to 1.027 vref, response 0.52 to 1.13 us, met. ``enables_wait`` met on the extracted cell with CEO and CEU on the enables. Brownout overshoot met; recovery met at 2.3 V (0.51 us at worst) and pending at 5.0 V (7.6 us at ss_hot), where the buffer's pull-up gate lags the returning supply
+     - Window edges 0.973 to 0.986 and 1.014 to 1.027 vref, response 0.52 to 1.13 us, met. ``enables_wait`` met on the extracted cell with CEO and CEU on the enables. Brownout overshoot met. Recovery met at nine of ten points after the pull-up gate change (RPG1 and RPG2 at 75 um and a supply-slope pull-up) and pending at ss_cold and 5.0 V (5.03 us)

@@ -26,41 +26,42 @@ g5v0d10v5 transistor, a res_high_po resistor or a cap_mim_m3_1 capacitor.
 ## Results
 
 Every figure below was made by one run of `.ci/run` (`make check`, which runs
-`signoff run` on `signoff/core.toml` and `signoff/ldo.toml`) on commit f3ba241,
+`signoff run` on `signoff/core.toml` and `signoff/ldo.toml`) on commit 74568cd,
 in a fresh clone with an empty HOME, on 2026-12-23. `signoff/ldo.toml` ended in
 SIGNOFF OPEN and `signoff/core.toml` in SIGNOFF PASS. The three core cells
 (`ldo_bias`, `ldo_ea`, `ldo_buffer`) are drawn and every figure simulates their
 extracted layouts (signoff notes that only `ldo_pass` and `ldo_divider` are
 simulated from their schematics, with wire loads). The model row compares the
 Verilog-A model, fitted by the model bench at tt, with the same transistors.
-The full table over corners, with minimum, typical and maximum, is in
+The typical figures and the full table over corners, with minimum, typical
+and maximum, are in
 `doc/datasheet.rst`. "Worst" is the worst value over the corners (tt; ss and ff, each at -40 and
 125 C) and every supply and load that the row names; "Where" names the corner and
 condition that gave it.
 
-| Row | Limit | Worst | Where | Typical (tt) |
-|---|---|---|---|---|
-| Output at 1 mA before the step (`regulates_typical`) | 1.746 to 1.854 V | 1.8028 V | tt, 3.3 V | 1.8028 V |
-| Output at 1 mA before the step (`regulates`) | 1.746 to 1.854 V | 1.8070 V | ff_hot, 5.0 V | 1.8024 V at 2.3 V |
-| Lowest output, 2.3 to 5.0 V, 0.1 to 50 mA | at least 1.746 V | 1.7962 V | ss_cold | 1.7986 V |
-| Highest output, 2.3 to 5.0 V, 0.1 to 50 mA | at most 1.854 V | 1.8204 V | ff_hot | 1.8106 V |
-| Lowest output, 20 mismatch samples | at least 1.746 V | 1.7829 V | ss_cold, sample 16 | 1.7867 V |
-| Highest output, 20 mismatch samples | at most 1.854 V | 1.8371 V | ss_hot, sample 20 | 1.8277 V |
-| Undershoot, 1 to 30 mA in 300 ns | at most 200 mV | 133.5 mV | ss_hot, 2.3 V | 98.5 mV at 2.3 V |
-| Overshoot, 30 to 1 mA in 300 ns | at most 200 mV | 114.0 mV | ff_hot, 5.0 V | 77.8 mV at 5.0 V |
-| Undershoot, stretch goal | at most 100 mV | 133.5 mV, missed | ss_hot, 2.3 V | |
-| Dropout at 50 mA | at most 400 mV | 217.2 mV | ss_cold | 172.8 mV |
-| Supply rejection at 10 kHz, 30 mA | at least 40 dB | 43.1 dB | ss_cold, 5.0 V | 47.6 dB |
-| Supply rejection at 1 MHz, stretch goal | at least 20 dB | 4.3 dB, missed | ss_hot, 3.0 V | 6.8 dB |
-| Phase margin, 0.1 to 50 mA | at least 45 deg | 49.8 deg | ff_hot, 10 mA, 5.0 V | 54.3 deg |
-| Start-up from a 10 us ramp | at most 50 us | 17.4 us | ff_cold, 0.1 mA | 11.2 us |
-| Bias settling | at most 40 us | 12.4 us | ss_hot, 50 mA | 9.3 us |
-| Ground current, 3.3 V, 0.1 mA | at most 120 uA | 69.3 uA | tt | 69.3 uA |
-| Model against transistors, undershoot | at most 15 % | 13.2 % (78.1 against 90.0 mV) | tt | 13.2 % |
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Output at 1 mA before the step (`regulates_typical`) | 1.746 to 1.854 V | 1.8028 V | tt, 3.3 V |
+| Output at 1 mA before the step (`regulates`) | 1.746 to 1.854 V | 1.8070 V | ff_hot, 5.0 V |
+| Lowest output, 2.3 to 5.0 V, 0.1 to 50 mA | at least 1.746 V | 1.7862 V | ss_hot |
+| Highest output, 2.3 to 5.0 V, 0.1 to 50 mA | at most 1.854 V | 1.8204 V | ff_hot |
+| Lowest output, 20 mismatch samples | at least 1.746 V | 1.7759 V | ss_hot, sample 17 |
+| Highest output, 20 mismatch samples | at most 1.854 V | 1.8388 V | ff_hot, sample 13 |
+| Output, mean plus three sigma of 30 samples | at most 1.854 V | 1.8509 V | ff_hot |
+| Undershoot, 1 to 30 mA in 300 ns | at most 200 mV | 111.9 mV | ss_hot, 2.3 V |
+| Overshoot, 30 to 1 mA in 300 ns | at most 200 mV | 115.7 mV | ff_hot, 2.3 V |
+| Undershoot, stretch goal | at most 100 mV | 111.9 mV, missed | ss_hot, 2.3 V |
+| Dropout at 50 mA | at most 400 mV | 231.3 mV | ss_cold |
+| Supply rejection at 10 kHz, 30 mA | at least 40 dB | 43.7 dB | ss_hot, 3.0 V |
+| Supply rejection at 1 MHz, stretch goal | at least 20 dB | 3.4 dB, missed | ss_hot, 3.0 V |
+| Phase margin, 0.1 to 50 mA | at least 45 deg | 61.4 deg | ff_cold, 50 mA, 5.0 V |
+| Start-up from a 10 us ramp | at most 50 us | 22.9 us | ss_cold, 0.1 mA |
+| Bias settling | at most 40 us | 12.4 us | ss_hot, 0.1 mA |
+| Ground current, 3.3 V, 0.1 mA | at most 120 uA | 71.0 uA | tt |
+| Model against transistors, undershoot | at most 15 % | 8.4 % | tt |
 
-The loop's unity-gain frequency runs from 0.18 to 0.45 MHz at 0.1 mA and from
-1.15 to 2.95 MHz at 50 mA, with at least 10.3 dB of gain margin (same run,
-`build/signoff/ldo/spec/loop/*/post.log`). The project's own rows (load step
+The loop's unity-gain frequency and gain margin at each point are in
+`build/signoff/ldo/spec/loop/*/post.log` of the same run. The project's own rows (load step
 with margin and from the minimum load, the transient paths, the window
 comparator, the brownout case, the output spread, start-up at the crossed
 supplies and the leaf budgets) are in `signoff/ldo.toml`, and the run prints
