@@ -23,7 +23,7 @@ iload vout 0 pwl 0 0 10u {ilow} 60u {ilow} 60.3u {ihigh} 75u {ihigh} 75.3u {ilow
 .control
 set num_threads=1
 save v(vout)
-tran 2n 90u 0 10n
+tran 1n 90u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata load_step.dat v(vout)

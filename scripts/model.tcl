@@ -543,7 +543,7 @@ iload vout 0 pwl 0 0 10u $ilow $rise $ilow [expr {$rise + $edge}] $ihigh $fall $
 set num_threads=1
 OSDI
 save v(vout)
-tran 2n $stop 0 10n
+tran 1n $stop 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata DATA v(vout)
