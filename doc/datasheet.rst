@@ -63,6 +63,7 @@ Load capacitance         200 pF on chip (the loop is designed for it)
 Reference                1.2 V through 10 kohm
 Temperature              -40 to 125 C
 Supply ramp at power-up  10 us or slower
+Time at each load level  0.5 us or longer between load edges of 300 ns
 ======================== ======================================================
 
 Electrical characteristics
@@ -183,8 +184,8 @@ the input to 2.0 V at 50 mA recovers once the input returns, but at 5.0 V the
 output stays about 70 mV low for up to 7.6 us after a brownout (see the open
 items). Loads above 50 mA are not limited: the regulator has no current
 limit, and the output falls out of regulation once the pass device reaches
-triode. The ``ready`` latch clears only with the bias, so the transient paths
-stay enabled through every load step.
+triode. The ``ready`` latch stays set once the output is up, and each side of
+the transient paths is enabled by the window comparator.
 
 Open items
 ----------
