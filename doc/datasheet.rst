@@ -66,6 +66,19 @@ Supply ramp at power-up  10 us or slower
 Time at each load level  0.5 us or longer between load edges of 300 ns
 ======================== ======================================================
 
+The load-step figures in the tables below are for a step from a settled load.
+The 200 mV limits on undershoot and overshoot also hold for a train of steps
+that stays at least 0.5 us at each level. Six 1 to 30 to 1 mA pulses with
+0.5 us at each level, followed by a held step, give at most 122.5 mV of
+undershoot and 133.8 mV of overshoot over every corner at 2.3 and 5.0 V (rows
+``undershoot_train`` and ``overshoot_train``, bench ``load_train``, extracted
+core, CI run on commit 1207720). A faster train fails the 200 mV limit at
+ff_hot and 5.0 V. With 0.25 us at each level the release overshoot holds the
+feedback above 1.02 ``vref`` long enough for the window comparator to pull
+``under_enable`` low, and the next rise finds the undershoot paths disabled,
+so the undershoot reaches 289.2 mV in the same run (row
+``undershoot_train_fast``, listed in the open items).
+
 Electrical characteristics
 --------------------------
 
@@ -84,58 +97,57 @@ same load step (1 to 30 mA and back, 300 ns edges) at each corner's own
 supply. The model's parameters are fitted at that corner by the model bench,
 and its phase margins and unity-gain frequencies are the model's own. The
 model reads the loop less stable than the transistors do. At tt its phase
-margin at 50 mA is 39.5 degrees (model bench, ``signoff sim signoff/ldo.toml
-model --corner tt`` on the extracted core of commit 3647e83, the circuit of
-commit 74568cd), while the transistors' worst over every corner, supply and
-load is 61.4 degrees in the CI run on commit 74568cd. The model's class-AB
-coupling adds to the buffer's gain above about 0.2 MHz, and its adaptive bias
-is interpolated between the 1 and 30 mA fits (design notes, "Model error grew
-with the temperature-dependent tail"). At ss_cold the CI run's model
-undershoot is 260.8 % off the transistors', a miss of the stretch row that has
-not been looked into. Use the model for load-step and large-signal work, and the transistors for
-stability.
+margin at 50 mA is 45.2 degrees, while the transistors' worst over every
+corner, supply and load is 61.4 degrees, both in the CI run on commit
+1207720. The model's class-AB coupling adds to the buffer's gain above about
+0.2 MHz, and its adaptive bias is interpolated between the 1 and 30 mA fits
+(design notes, "Model error grew with the temperature-dependent tail"). The
+CI run's model undershoot is 210.1 % off the transistors' at ss_cold, 16.9 %
+at ff_cold and 19.3 % at ff_hot, misses of the stretch row that have not
+been looked into. Use the model for load-step and large-signal work, and the
+transistors for stability.
 
 Typical curves
 --------------
 
-The curves are from ``make curves`` on commit 3647e83 (the circuit of commit
-74568cd), which
-runs each bench at tt (27 C) on the extracted core, at 3.3 V unless the
-caption names another supply, and plots it with ``scripts/curves.tcl``.
+The curves are from ``make curves`` on the tree of commit 23a814f, which runs
+each bench at tt (27 C) on the extracted core, at 3.3 V unless the caption
+names another supply, and plots it with ``scripts/curves.tcl``. Every figure
+in a caption is printed in the logs of that run.
 
 .. image:: curve_load_step.png
 
 Load step, 1 to 30 mA and back in 300 ns (benches ``load_step`` and
-``load_step_off``). With the transient paths the undershoot is 90.0 mV against
-209.1 mV with them held off, and the output rings for about three cycles near
-12 MHz while the load rises. On the release edge the overshoot is 66.2 mV with
-and 66.3 mV without the paths: it peaks twice while the load is still falling,
-below the overshoot detector's trip, so the overshoot paths do not act. About
-0.58 us after that edge the output dips to 1.772 V either way.
+``load_step_off``). With the transient paths the undershoot is 79.7 mV against
+213.7 mV with them held off, and the overshoot is 80.8 mV against 160.6 mV.
+While the load rises the paths act in bursts, so the output rings about its
+level until the edge has passed. After the release edge the output dips below
+its level before it settles, with and without the paths.
 
 .. image:: curve_loop.png
 
 Loop gain with the loop broken between ``vout`` and ``vsense`` (bench
-``loop``). At 0.1 mA the unity-gain frequency is 277 kHz with 77.5 degrees of
-phase margin and 16.0 dB of gain margin. At 50 mA it is 2.12 MHz with 56.1
-degrees and 12.7 dB.
+``loop``). At 0.1 mA the unity-gain frequency is 213 kHz with 77.0 degrees of
+phase margin and 18.8 dB of gain margin. At 50 mA it is 1.79 MHz with 65.6
+degrees and 15.1 dB.
 
 .. image:: curve_psrr.png
 
 Supply rejection at 30 mA, 3.0 and 5.0 V (bench ``psrr``, swept from 100 Hz).
-It is 48.0 and 47.6 dB at 10 kHz and 6.8 and 7.3 dB at 1 MHz. Between about 2
-and 18 MHz the rejection is negative, down to -4.5 dB at 3.5 MHz, so supply
-ripple in that band is amplified at the output.
+It is 46.6 and 47.3 dB at 10 kHz and 5.7 and 6.2 dB at 1 MHz. Above 1 MHz the
+rejection falls through 0 dB and stays near it, slightly negative over part
+of the band, so supply ripple there reaches the output unattenuated or
+amplified.
 
 .. image:: curve_dropout.png
 
 Output against input at 50 mA (bench ``dropout``). The dropout voltage is
-173 mV, and at 1.6 V of input the output is 1.32 V.
+176.7 mV.
 
 .. image:: curve_startup.png
 
 Start-up from a 10 us supply ramp (bench ``startup``). The output settles in
-11.2 us at 0.1 mA and 9.1 us at 50 mA, with 2.0 and 9.0 mV of overshoot.
+13.2 us at 0.1 mA and 9.5 us at 50 mA, with 0.06 and 17.4 mV of overshoot.
 
 Layout
 ------
@@ -156,12 +168,13 @@ The records below are too long for CI and come from the Verilog-A model alone
 (``model/ldo.va``, fitted at tt and 3.3 V). Loads below 1 mA and above 30 mA
 lie outside the two points the model's adaptive bias is fitted at, so they
 extrapolate it. They were made with ``make model-records`` on commit f3ba241,
-before the 3.2 pF detectors, the pull-up gate change and the four-pole path
-lags, and have not been remade since, so they describe that earlier circuit.
+before the 3.2 pF detectors, the pull-up gate change, the four-pole path lags
+and the 1 ns time step of the load steps, and have not been remade since, so
+they describe that earlier circuit at a 10 ns step.
 There the model's undershoot on the 1 to 30 mA step was within 13.2 % of the
 transistors' and its overshoot 80 % high (119.5 against 66.2 mV). On the
-present circuit the model bench at tt gives 8.4 % on the undershoot and 6.7 %
-on the overshoot (CI run on commit 74568cd).
+present circuit the model bench at tt gives 13.5 % on the undershoot and
+21.1 % on the overshoot (CI run on commit 1207720).
 
 .. include:: model_records.rst
 

@@ -7,9 +7,10 @@ one more review of the revised buffer, compensation and transient paths. A secon
 reading of the plan later added three cases (S1 to S3). The table keeps each
 finding with its failing case, its severity, the fix and the run that covers it.
 
-The later review of the first transistor-level cut added R15 to R23. Present
+The later review of the first transistor-level cut added R15 to R23, and
+later runs of the load-step benches added R24 and R25. Present
 results come from one run of ``.ci/run`` (``make check``, which runs ``signoff
-run`` on ``signoff/core.toml`` and ``signoff/ldo.toml``) on commit 74568cd in a
+run`` on ``signoff/core.toml`` and ``signoff/ldo.toml``) on commit 1207720 in a
 fresh clone with an empty HOME on 2026-12-23. In that run the three core cells
 (``ldo_bias``, ``ldo_ea``, ``ldo_buffer``) are drawn and extracted, and the pass
 device and the divider are schematics with wire loads. Where a row is listed in
@@ -32,19 +33,19 @@ named in ``doc/design_notes.rst``.
      - serious
      - Class-AB current buffer with a high-impedance output on ``pg``; Cm from ``pg`` to ``out``, so the loop is a two-stage Miller amplifier.
      - ``loop``, row ``phase_margin`` at 0.1, 1, 10 and 50 mA, every corner, 2.3 and 5.0 V
-     - Met on the extracted core, 49.8 deg at worst (ff_hot, 10 mA, 5.0 V)
+     - Met on the extracted core, 61.4 deg at worst (ff_cold, 50 mA, 5.0 V)
    * - R2
      - Detectors without gain gave 15 to 26 uA for a 160 to 200 mV dip.
      - serious
      - AC-coupled current comparators with gain ahead of each output device.
      - ``paths`` rows ``pulldown_20ns``, ``pullup_20ns``, idle rows; ``load_step`` rows ``undershoot``, ``overshoot``
-     - Load step met (111.9 mV undershoot at worst). The first plan's 10 ns and 20 ns rows are retired; the idle rows are met (0.42 uA feed at ss_hot). The pull-down bound is met and the pull-up bound is pending, see R20
+     - Load step met (122.5 mV undershoot at worst). The first plan's 10 ns and 20 ns rows are retired; the idle rows are met (0.42 uA feed at ss_hot). The pull-down bound is met and the pull-up bound is pending, see R20
    * - R3
      - A 29 ns reaction time on the 96.7 mA/us edge leaves a deficit of about 760 pC.
      - serious
      - Budget as a transconductance of at least 0.15 S from ``sense`` to the output current.
      - ``paths`` row ``feed_transconductance``; ``load_step`` rows ``undershoot``, ``undershoot_stretch``
-     - Undershoot met (111.9 mV at worst, ss_hot, 2.3 V). The feed slope is met, 0.231 S at ss_hot against 0.15, with the y0 diode at L = 2.5 um (``doc/attempts/detector_1_coupling_weak_diode.rst``). The 100 mV stretch goal is missed
+     - Undershoot met (122.5 mV at worst, ss_hot, 2.3 V). The feed slope is met, 0.231 S at ss_hot against 0.15, with the y0 diode at L = 2.5 um (``doc/attempts/detector_1_coupling_weak_diode.rst``). The 100 mV stretch goal is missed
    * - R4
      - A high-pass just above the edge time loses drive during the ramp.
      - moderate
@@ -62,7 +63,7 @@ named in ``doc/design_notes.rst``.
      - serious
      - 1/200 replica raising tail, folding sources and buffer bias together.
      - ``psrr`` row ``psrr_10k``; ``ea`` row ``ea_gm_30ma``; ``loop`` prints ``ugf_hz``
-     - Rejection met, 43.1 dB at worst (ss_cold, 5.0 V). Amplifier gm at 30 mA met, 68.7 uS at worst (ss_hot, 2.3 V), with the adaptive tail share that rises with temperature
+     - Rejection met, 43.7 dB at worst (ss_hot, 3.0 V). Amplifier gm at 30 mA met, 68.7 uS at worst (ss_hot, 2.3 V), with the adaptive tail share that rises with temperature
    * - R7
      - Cm into a supply-referenced node coupled the start-up ramp into the output, up to 4.1 V.
      - serious
@@ -74,7 +75,7 @@ named in ``doc/design_notes.rst``.
      - serious
      - Model with current clamps, node capacitances and detector delays.
      - ``model`` bench, row ``model_undershoot``
-     - Met at tt, 8.4 % after each path's lag became four poles (design notes, "Model paths led the transistors after the detector change"). The stretch row at every corner misses at ss_cold (260.8 %), not looked into
+     - Met at tt, 13.5 %, with each path's lag as four poles (design notes, "Model paths led the transistors after the detector change"). The stretch row at every corner misses at ss_cold (210.1 %), ff_cold (16.9 %) and ff_hot (19.3 %), not looked into
    * - R9
      - Rows with both supplies already run fast and hot at 2.3 V, which the plan had listed as a make target.
      - moderate
@@ -86,13 +87,13 @@ named in ``doc/design_notes.rst``.
      - serious
      - Feed device on ``out`` with 3 mA within 10 ns, ``pg`` pull-down of 400 uA within 20 ns, release within 5 ns.
      - ``paths`` rows ``feed_10ns``, ``pulldown_20ns``, the release rows; ``load_step`` row ``undershoot``
-     - Undershoot met (111.9 mV at worst). The 10 ns, 20 ns and release rows are retired by R19 and R20
+     - Undershoot met (122.5 mV at worst). The 10 ns, 20 ns and release rows are retired by R19 and R20
    * - R11
      - An AC-coupled overshoot detector reads the start-up ramp as an overshoot and holds the output back.
      - serious
      - Paths held off with coupling nodes tied until ``ready``, set at 0.95 vref after the bias has settled.
      - ``startup`` rows ``startup``, ``bias_startup``; ``ea`` rows ``ready_threshold``, ``ready_holds``
-     - Met. Start-up 17.4 us at worst (ff_cold, 0.1 mA); ready at 0.941 to 0.963 vref and held
+     - Met. Start-up 22.9 us at worst (ss_cold, 0.1 mA); ready at 0.941 to 0.963 vref and held
    * - R12
      - At ff_hot a 0.38 MHz light-load unity-gain frequency left 42.8 deg.
      - serious
@@ -104,13 +105,13 @@ named in ``doc/design_notes.rst``.
      - serious
      - Pull-up gate coupled through CC and biased through res_high_po; one NMOS diode at ``in``.
      - ``buffer`` bench; ``load_step`` at ss_cold, 2.3 V
-     - Met. Undershoot 82.9 mV and overshoot 68.8 mV at ss_cold, 2.3 V (extracted); the buffer bench at the crossings gives K = 1.85 to 1.91 (``make crossings``)
+     - Met. Undershoot 71.2 mV and overshoot 63.7 mV at ss_cold, 2.3 V (extracted); the buffer bench at the crossings gives K = 1.85 to 1.91 (``make crossings``)
    * - R14
      - An uncascoded NMOS output at the 30 mA current gives g1 near 1 uS and 37.4 dB.
      - moderate
      - Cascoded NMOS output (MNOC) and g1 budgeted below 0.6 uS.
      - ``buffer`` row ``pg_conductance`` at ss_hot; ``psrr`` row ``psrr_10k``
-     - Met, g1 0.355 uS at ss_hot on the extracted buffer
+     - Met, g1 0.395 uS at ss_hot on the extracted buffer
    * - S1
      - With a 5 ns release the feed and sink paths trigger each other, because 0.15 S into 200 pF with a pure delay is stable only below 2.1 ns.
      - serious
@@ -128,25 +129,25 @@ named in ``doc/design_notes.rst``.
      - moderate
      - Rows at ss_cold and ss_hot at 5.0 V and at ff_cold and ff_hot at 2.3 V for start-up time, bias settling and overshoot.
      - ``startup`` rows ``startup_slow_5v0``, ``bias_startup_slow_5v0``, ``startup_overshoot_slow_5v0``, ``startup_fast_2v3``, ``bias_startup_fast_2v3``, ``startup_overshoot_fast_2v3``
-     - Met. Slowest start-up 26.5 us (ss_cold, 5.0 V, 0.1 mA), slowest bias 11.1 us (ff_hot, 2.3 V), overshoot 35.1 mV at worst (ff_hot, 2.3 V)
+     - Met. Slowest start-up 19.0 us (ss_cold, 5.0 V, 0.1 mA), slowest bias 11.1 us (ff_hot, 2.3 V), overshoot 8.0 mV at worst (ff_cold, 2.3 V)
    * - R15
      - The paths acted late: on ``load_step`` at tt the feed and pull-down started after about 90 mV, the sink and pull-up after about 130 mV, and the overshoot paths changed the overshoot by less than 1 mV.
      - serious
      - Comparator nodes ``y0`` and ``a0`` clamped just below conduction, mirrors of ratio 8 and 25 at L = 0.5 um, pg paths behind dead zones on the feed and sink gates. ``load_step_off`` builds the same top level with the buffer's enables at ground.
      - ``load_step`` and ``load_step_off`` (stretch rows ``undershoot_paths_off``, ``overshoot_paths_off``) at every corner and both supplies
-     - Met. The undershoot paths take 91 to 160 mV off the undershoot at every corner (ss_hot, 2.3 V: 292.4 to 133.5 mV). The overshoot paths change the overshoot by -0.7 to 5.6 mV: with the temperature-dependent amplifier tail the overshoot (114.0 mV at worst) mostly stays below the overshoot detector's trip
+     - Met. The undershoot paths take 108 to 176 mV off the undershoot at every corner (ss_hot, 2.3 V: 298.8 to 122.5 mV), and the overshoot paths 56 to 135 mV off the overshoot (ss_hot, 2.3 V: 235.7 to 100.7 mV)
    * - R16
      - The worst undershoot kept 10 % of margin on the schematic before extraction.
      - serious
      - Project rows at 150 mV on both figures; the core drawn and the rows run on the extracted core.
      - ``load_step`` rows ``undershoot_margin``, ``overshoot_margin``, ``undershoot``, ``overshoot`` on the extracted core
-     - Met on the extracted core: 111.9 mV (ss_hot, 2.3 V) and 115.7 mV (ff_hot, 2.3 V), against 150
+     - Met on the extracted core: 122.5 mV (ss_hot, 2.3 V) and 124.6 mV (ff_hot, 5.0 V), against 150
    * - R17
      - Steps from the 0.1 mA minimum load reached 228 to 305 mV.
      - serious
      - Project rows for 0.1 to 30 mA and 0.1 to 50 mA at every corner.
      - ``load_step`` rows ``undershoot_light``, ``overshoot_light``
-     - 0.1 to 50 mA undershoot 246.9 mV (ss_hot, 2.3 V), out of reach after three recorded attempts (``doc/attempts/pulldown_*``); the overshoot from the minimum load is met, 137.7 mV at worst
+     - 0.1 to 50 mA undershoot 246.9 mV (ss_hot, 2.3 V), out of reach after three recorded attempts (``doc/attempts/pulldown_*``); the overshoot from the minimum load is met, 138.8 mV at worst
    * - R18
      - Every leaf schematic is a grid of unwired devices joined by net labels.
      - moderate
@@ -176,10 +177,22 @@ named in ``doc/design_notes.rst``.
      - serious
      - Folding sources at four times the area, degenerated adaptive folding sources and output mirror.
      - ``regulation`` rows ``output_low_3sigma``, ``output_high_3sigma``, ``output_sigma`` over 30 samples; ``ea`` row ``ea_offset_spread``
-     - Met: sigma 9.0 mV at worst (ss_hot, against 14); mean minus three sigma 1.780 V (ss_cold); mean plus three sigma 1.848 V (ss_hot and ff_hot, against 1.854) on the extracted core
+     - Met: sigma 9.5 mV at worst (ff_hot, against 14); mean minus three sigma 1.762 V (ss_hot); mean plus three sigma 1.851 V (ff_hot, against 1.854) on the extracted core
    * - R23
      - After ``ready`` the overshoot detector reads the end of start-up and the return from a brownout as an overshoot.
      - moderate
      - Slow window comparator (``over_enable`` above 0.98 vref, ``under_enable`` below 1.02 vref, 0.5 to 1.1 us response).
      - ``ea`` rows ``window_low``, ``window_high``, ``window_response``, ``enables_wait``; ``brownout`` rows; ``startup`` rows
      - Window edges 0.973 to 0.986 and 1.014 to 1.027 vref, response 0.52 to 1.13 us, met. ``enables_wait`` met on the extracted cell with CEO and CEU on the enables. Brownout overshoot met. Recovery met at nine of ten points after the pull-up gate change (RPG1 and RPG2 at 75 um and a supply-slope pull-up) and pending at ss_cold and 5.0 V (5.03 us)
+   * - R24
+     - Load-step transients at a 10 ns maximum step read the undershoot 10 to 15 % low.
+     - moderate
+     - Every load-step transient at 1 ns.
+     - ``load_step``, ``load_step_off``, ``load_train``, ``model``
+     - Met; halving it again moved ``undershoot_mv`` under 1 % (``signoff sim``, tt)
+   * - R25
+     - With 0.25 us at each load level (ff_hot, 5.0 V) the undershoot paths were off: 289.2 mV.
+     - moderate
+     - Datasheet requires 0.5 us at each level.
+     - ``load_train`` rows ``undershoot_train``, ``overshoot_train``, ``undershoot_train_fast``
+     - 0.5 us met at 122.5 mV; 0.25 us pending

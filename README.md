@@ -26,10 +26,12 @@ g5v0d10v5 transistor, a res_high_po resistor or a cap_mim_m3_1 capacitor.
 ## Results
 
 Every figure below was made by one run of `.ci/run` (`make check`, which runs
-`signoff run` on `signoff/core.toml` and `signoff/ldo.toml`) on commit 74568cd,
+`signoff run` on `signoff/core.toml` and `signoff/ldo.toml`) on commit 1207720,
 in a fresh clone with an empty HOME, on 2026-12-23. `signoff/ldo.toml` ended in
-SIGNOFF OPEN and `signoff/core.toml` in SIGNOFF PASS. The three core cells
-(`ldo_bias`, `ldo_ea`, `ldo_buffer`) are drawn and every figure simulates their
+SIGNOFF OPEN after 2273 s and `signoff/core.toml` in SIGNOFF PASS after 50 s.
+Most of that time goes to the load-step benches, whose transients run at a
+1 ns maximum time step. The three core cells (`ldo_bias`, `ldo_ea`,
+`ldo_buffer`) are drawn and every figure simulates their
 extracted layouts (signoff notes that only `ldo_pass` and `ldo_divider` are
 simulated from their schematics, with wire loads). The model row compares the
 Verilog-A model, fitted by the model bench at tt, with the same transistors.
@@ -48,9 +50,9 @@ condition that gave it.
 | Lowest output, 20 mismatch samples | at least 1.746 V | 1.7759 V | ss_hot, sample 17 |
 | Highest output, 20 mismatch samples | at most 1.854 V | 1.8388 V | ff_hot, sample 13 |
 | Output, mean plus three sigma of 30 samples | at most 1.854 V | 1.8509 V | ff_hot |
-| Undershoot, 1 to 30 mA in 300 ns | at most 200 mV | 111.9 mV | ss_hot, 2.3 V |
-| Overshoot, 30 to 1 mA in 300 ns | at most 200 mV | 115.7 mV | ff_hot, 2.3 V |
-| Undershoot, stretch goal | at most 100 mV | 111.9 mV, missed | ss_hot, 2.3 V |
+| Undershoot, 1 to 30 mA in 300 ns | at most 200 mV | 122.5 mV | ss_hot, 2.3 V |
+| Overshoot, 30 to 1 mA in 300 ns | at most 200 mV | 124.6 mV | ff_hot, 5.0 V |
+| Undershoot, stretch goal | at most 100 mV | 122.5 mV, missed | ss_hot, 2.3 V |
 | Dropout at 50 mA | at most 400 mV | 231.3 mV | ss_cold |
 | Supply rejection at 10 kHz, 30 mA | at least 40 dB | 43.7 dB | ss_hot, 3.0 V |
 | Supply rejection at 1 MHz, stretch goal | at least 20 dB | 3.4 dB, missed | ss_hot, 3.0 V |
@@ -58,13 +60,14 @@ condition that gave it.
 | Start-up from a 10 us ramp | at most 50 us | 22.9 us | ss_cold, 0.1 mA |
 | Bias settling | at most 40 us | 12.4 us | ss_hot, 0.1 mA |
 | Ground current, 3.3 V, 0.1 mA | at most 120 uA | 71.0 uA | tt |
-| Model against transistors, undershoot | at most 15 % | 8.4 % | tt |
+| Model against transistors, undershoot | at most 15 % | 13.5 % | tt |
 
 The loop's unity-gain frequency and gain margin at each point are in
-`build/signoff/ldo/spec/loop/*/post.log` of the same run. The project's own rows (load step
-with margin and from the minimum load, the transient paths, the window
-comparator, the brownout case, the output spread, start-up at the crossed
-supplies and the leaf budgets) are in `signoff/ldo.toml`, and the run prints
+`build/signoff/ldo/spec/loop/*/post.log` of the same run. The project's own
+rows (load step with margin and from the minimum load, trains of load steps,
+the transient paths, the window comparator, the brownout case, the output
+spread, start-up at the crossed supplies and the leaf budgets) are in
+`signoff/ldo.toml`, and the run prints
 each of them. Those that are not met are in `signoff/pending` with their worst
 figure and reason. The stretch goals are printed and gate nothing. The
 design failures met on the way, the attempts on rows still open and the
@@ -132,12 +135,15 @@ generators and draws every wire. The drawing steps they share (rectangles,
 vias, devices from a table, rows with their channels and spines) are in
 `layout/draw.tcl`. `make layout` writes `build/layout/CELL.gds` and `make
 layout-png` draws the pictures below from them with `scripts/layout_png.py`.
+Each area below is the figure `CELL.area_um2` of `signoff run signoff/core.toml`
+in the CI run on commit 1207720, and the sides are the bounding box of the same
+GDS.
 
 | Cell | Size | Matching |
 |---|---|---|
-| `ldo_bias` | 89.2 by 107.4 um | MP1 and MP3 as ABBA halves with their cascodes; the devices on `ngate` share one centre |
-| `ldo_ea` | 223.0 by 236.2 um (52,700 um2) | input pair MN1/MN2 as ABBA in two rows with dummies inside a guard ring; MPFA1/MPFA2 and MN3/MN4 as ABBA halves with mirrored source resistors; MPF1/MPF2 interdigitated |
-| `ldo_buffer` | 46,400 um2 | input mirror MNI : MNO interdigitated with dummies; detector devices of each node grouped, their nets on short jumpers |
+| `ldo_bias` | 89.2 by 107.4 um (9,582 um2) | MP1 and MP3 as ABBA halves with their cascodes; the devices on `ngate` share one centre |
+| `ldo_ea` | 223.0 by 236.2 um (52,679 um2) | input pair MN1/MN2 as ABBA in two rows with dummies inside a guard ring; MPFA1/MPFA2 and MN3/MN4 as ABBA halves with mirrored source resistors; MPF1/MPF2 interdigitated |
+| `ldo_buffer` | 213.8 by 241.4 um (51,616 um2) | input mirror MNI : MNO interdigitated with dummies; detector devices of each node grouped, their nets on short jumpers |
 
 Every device has its own guard ring, and the MIM capacitors stand at the cell
 edge with nothing on metal 3 beneath them. Wide devices are drawn in fingers
