@@ -18,7 +18,8 @@ xdut vin vout vout vref 0 ldo
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=10 m=10
 
 * six ilow to ihigh to ilow pulses from 60 us with 300 ns edges and dwell at each level, then
-* a seventh rise held until 85 us, so the output can be seen settled at ihigh and at ilow
+* a seventh rise held until 85 us, so the output can be seen settled at ihigh and at ilow;
+* dwell must stay below 1.6 us to leave the last microsecond at ihigh settled
 iload vout 0 pwl 0 0 10u {ilow}
 + 60u {ilow} {60.3u} {ihigh} {60.3u+dwell} {ihigh} {60.6u+dwell} {ilow}
 + {60u+2*(dwell+0.3u)} {ilow} {60.3u+2*(dwell+0.3u)} {ihigh} {60.3u+dwell+2*(dwell+0.3u)} {ihigh} {60.6u+dwell+2*(dwell+0.3u)} {ilow}

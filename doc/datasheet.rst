@@ -99,8 +99,8 @@ and its phase margins and unity-gain frequencies are the model's own. The
 model reads the loop less stable than the transistors do. At tt its phase
 margin at 50 mA is 45.2 degrees, while the transistors' worst over every
 corner, supply and load is 61.4 degrees, both in the CI run on commit
-1207720. The model's class-AB coupling adds to the buffer's gain above about
-0.2 MHz, and its adaptive bias is interpolated between the 1 and 30 mA fits
+1207720. The model's class-AB coupling adds to the buffer's gain at high
+frequencies, and its adaptive bias is interpolated between the 1 and 30 mA fits
 (design notes, "Model error grew with the temperature-dependent tail"). The
 CI run's model undershoot is 210.1 % off the transistors' at ss_cold, 16.9 %
 at ff_cold and 19.3 % at ff_hot, misses of the stretch row that have not
@@ -193,9 +193,11 @@ paths can follow. Neither is characterised.
 
 Below 2.3 V of input the pass device leaves saturation, the amplifier
 saturates and the output follows the input less the dropout voltage. A dip of
-the input to 2.0 V at 50 mA recovers once the input returns, but at 5.0 V the
-output stays about 70 mV low for up to 7.6 us after a brownout (see the open
-items). Loads above 50 mA are not limited: the regulator has no current
+the input to 2.0 V at 50 mA recovers once the input returns. The output is
+back within 1.746 to 1.854 V 0.34 to 0.83 us after the return starts at nine
+of the ten corners and supplies, and 5.03 us at ss_cold and 5.0 V (row
+``brownout_recovery``, extracted core, CI run on commit 1207720), which is
+listed in the open items. Loads above 50 mA are not limited: the regulator has no current
 limit, and the output falls out of regulation once the pass device reaches
 triode. The ``ready`` latch stays set once the output is up, and each side of
 the transient paths is enabled by the window comparator.

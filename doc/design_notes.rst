@@ -503,6 +503,17 @@ Pull-down ramp and light-load undershoot set by y0
    the light-load undershoot, more than any pull-down below the strength
    that rang at 5.0 V gains back. None was kept (``doc/attempts/pulldown_*.rst``).
 
+Undershoot paths found disabled on a fast train of steps
+   Six 1 to 30 to 1 mA pulses with 0.25 us at each level gave 289.2 mV of
+   undershoot at ff_hot and 5.0 V (``load_train``, extracted core, CI run on
+   commit 1207720). Each release overshoot holds ``fb`` above 1.02 ``vref``
+   long enough for the window comparator to pull ``under_enable`` low (to
+   0.45 V in a run of the same deck with the enables saved), so the next rise
+   finds the undershoot paths off. The circuit is unchanged: the datasheet
+   requires 0.5 us at each load level, which row ``undershoot_train`` holds
+   at every corner (122.5 mV at worst), and row ``undershoot_train_fast``
+   keeps the 0.25 us case as a failing case.
+
 Pass device and load
 --------------------
 
