@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/%.spice) $(CELLS:%=build/lvs/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout model model-records datasheet-tables layout-png typical test signoff check crossings curves clean
+.PHONY: all netlists layout model model-records datasheet-tables layout-png typical test signoff check crossings train-sweep curves clean
 
 all: netlists layout model
 
@@ -93,6 +93,37 @@ crossings: netlists layout
 	done'
 	@cat build/crossings/*.log | grep -v '^Not a sign-off' | tee build/crossings/summary.txt
 	@! grep -q 'not measured\|exit code\|no line' build/crossings/summary.txt
+
+# trains of load steps outside CI, as bench load_train: the time at 1 mA after a
+# release swept with TRAIN_HIGH at 30 mA, then the time at 30 mA swept with
+# TRAIN_LOW at 1 mA, each at ff_hot and 5.0 V over eight fixed-seed mismatch
+# samples and at every other corner and supply without mismatch; TRAIN_HIGH and
+# TRAIN_LOW are the least times that the datasheet allows; a run that gives no
+# value fails the target, a missed row is only printed
+TRAIN_HIGH := 5e-7
+TRAIN_LOW := 1.5e-6
+TRAIN_LOW_SWEEP := 7e-7,9e-7,1.1e-6,1.3e-6,1.5e-6,2e-6
+TRAIN_HIGH_SWEEP := 2.5e-7,3.5e-7,7e-7,1e-6
+TRAIN_RUNS := low_mismatch high_mismatch low_corners high_corners
+TRAIN_OTHER := --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=2.3,5.0 --samples 0
+train-sweep: netlists layout
+	@mkdir -p build/train_sweep
+	@for run in $(TRAIN_RUNS); do \
+	    case $$run in \
+	    low_mismatch) set -- $$run "--corner ff_hot --samples 8 --at vdd=5.0" $(TRAIN_HIGH) $(TRAIN_LOW_SWEEP);; \
+	    high_mismatch) set -- $$run "--corner ff_hot --samples 8 --at vdd=5.0" $(TRAIN_HIGH_SWEEP) $(TRAIN_LOW);; \
+	    low_corners) set -- $$run "$(TRAIN_OTHER)" $(TRAIN_HIGH) $(TRAIN_LOW_SWEEP);; \
+	    high_corners) set -- $$run "$(TRAIN_OTHER)" $(TRAIN_HIGH_SWEEP) $(TRAIN_LOW);; \
+	    *) echo "train-sweep: unknown run $$run"; exit 1;; \
+	    esac; \
+	    echo "train-sweep: $$1"; \
+	    signoff sim signoff/ldo.toml load_train -j 8 $$2 --at thigh=$$3 --at tlow=$$4 \
+	        --out build/signoff/train_$$1 > build/train_sweep/$$1.log 2>&1; \
+	    grep -q "^load_train " build/train_sweep/$$1.log || { echo "train-sweep: no value, see build/train_sweep/$$1.log"; exit 1; }; \
+	    cp build/signoff/train_$$1/spec/values.csv build/train_sweep/$$1.csv; \
+	 done
+	@cat build/train_sweep/*.log | grep '^load_train' | tee build/train_sweep/summary.txt
+	@! grep -q 'not measured\|exit code\|no line\|=none' build/train_sweep/summary.txt
 
 # datasheet curves from runs at the typical corner, two at a time and each in
 # its own folder, and a run that prints no value fails the target
