@@ -56,28 +56,46 @@ Pin         Direction Function
 Operating conditions
 --------------------
 
-======================== ======================================================
-Input voltage            2.3 to 5.0 V
-Load current             0.1 to 50 mA
-Load capacitance         200 pF on chip (the loop is designed for it)
-Reference                1.2 V through 10 kohm
-Temperature              -40 to 125 C
-Supply ramp at power-up  10 us or slower
-Time at each load level  0.5 us or longer between load edges of 300 ns
-======================== ======================================================
+============================ ==================================================
+Input voltage                2.3 to 5.0 V
+Load current                 0.1 to 50 mA
+Load capacitance             200 pF on chip (the loop is designed for it)
+Reference                    1.2 V through 10 kohm
+Temperature                  -40 to 125 C
+Supply ramp at power-up      10 us or slower
+Time at 30 mA in a train     0.5 us or longer, between load edges of 300 ns
+Time at 1 mA after a release 1.5 us or longer, between load edges of 300 ns
+============================ ==================================================
 
 The load-step figures in the tables below are for a step from a settled load.
-The 200 mV limits on undershoot and overshoot also hold for a train of steps
-that stays at least 0.5 us at each level. Six 1 to 30 to 1 mA pulses with
-0.5 us at each level, followed by a held step, give at most 122.5 mV of
-undershoot and 133.8 mV of overshoot over every corner at 2.3 and 5.0 V (rows
-``undershoot_train`` and ``overshoot_train``, bench ``load_train``, extracted
-core, CI run on commit 1207720). A faster train fails the 200 mV limit at
-ff_hot and 5.0 V. With 0.25 us at each level the release overshoot holds the
-feedback above 1.02 ``vref`` long enough for the window comparator to pull
-``under_enable`` low, and the next rise finds the undershoot paths disabled,
-so the undershoot reaches 289.2 mV in the same run (row
-``undershoot_train_fast``, listed in the open items).
+The 200 mV limits on undershoot and overshoot also hold for a train of 1 to 30
+to 1 mA steps that stays at least 0.5 us at 30 mA and at least 1.5 us at 1 mA
+after each release. Six pulses with those times, followed by a held step, give
+at most 122.5 mV of undershoot and 131.5 mV of overshoot over every corner at
+2.3 and 5.0 V, and at most 97.6 mV and 153.6 mV over eight fixed-seed mismatch
+samples at ff_hot and 5.0 V (the points of rows ``undershoot_train``,
+``overshoot_train``, ``undershoot_train_mismatch`` and
+``overshoot_train_mismatch``, bench ``load_train``, extracted core, run by
+``make train-sweep`` on commit 61cf8fe). That run sweeps the time at 1 mA from
+0.7 to 2 us with 0.5 us at 30 mA, and the time at 30 mA from 0.25 to 1 us with
+1.5 us at 1 mA. At 0.9 us at 1 mA the worst sample gives 151.3 mV, and from
+1.1 us on every sample gives the same undershoot as at 2 us; 1.5 us leaves a
+margin, because the undershoot climbs steeply below 1.1 us. With 1.5 us at 1
+mA, every time at 30 mA from 0.25 to 1 us meets both limits at every corner
+and over the mismatch samples (at most 122.5 mV and 131.5 mV over the corners,
+97.6 mV and 153.9 mV with mismatch), so 0.5 us is twice the least time tried.
+
+A shorter time at 1 mA fails. After each release the feedback stays above 1.02
+``vref`` for more than a microsecond. In mismatch sample 2 the slow window
+comparator trips on it and pulls ``under_enable`` low from about 0.9 to 1.2 us
+after the release begins, and a rise in that time finds the undershoot paths
+disabled; without mismatch ``under_enable`` stays high at ff_hot and 5.0 V (a
+run of the same deck with the enables saved, on commit 61cf8fe). So 0.5 us at
+30 mA with 0.7 us at 1 mA fails the 200 mV limit at ff_hot and 5.0 V with
+mismatch, in three of the eight samples, although the nominal circuit meets it
+there (row ``undershoot_train_short``). A train with 0.25 us at each level
+fails at ff_hot and 5.0 V without mismatch (row ``undershoot_train_fast``).
+Both are kept as failing cases in the open items.
 
 Electrical characteristics
 --------------------------

@@ -503,16 +503,26 @@ Pull-down ramp and light-load undershoot set by y0
    the light-load undershoot, more than any pull-down below the strength
    that rang at 5.0 V gains back. None was kept (``doc/attempts/pulldown_*.rst``).
 
-Undershoot paths found disabled on a fast train of steps
+Undershoot paths found disabled on a train of steps
    Six 1 to 30 to 1 mA pulses with 0.25 us at each level gave 289.2 mV of
-   undershoot at ff_hot and 5.0 V (``load_train``, extracted core, CI run on
-   commit 1207720). Each release overshoot holds ``fb`` above 1.02 ``vref``
-   long enough for the window comparator to pull ``under_enable`` low (to
-   0.45 V in a run of the same deck with the enables saved), so the next rise
-   finds the undershoot paths off. The circuit is unchanged: the datasheet
-   requires 0.5 us at each load level, which row ``undershoot_train`` holds
-   at every corner (122.5 mV at worst), and row ``undershoot_train_fast``
-   keeps the 0.25 us case as a failing case.
+   undershoot at ff_hot and 5.0 V without mismatch (``load_train``, extracted
+   core, CI run on commit 1207720). With 0.5 us at 30 mA and 0.7 us at 1 mA
+   the nominal circuit gives 90.7 mV there, but three of eight fixed-seed
+   mismatch samples gave 259.7 to 306.8 mV (``make train-sweep`` on commit
+   61cf8fe). After each release ``fb`` stays above 1.02 ``vref`` for more than
+   a microsecond. In sample 2 the window comparator trips on it and pulls
+   ``under_enable`` below half the supply from 0.86 to 0.92 us until 1.12 to
+   1.19 us after the release begins, while without mismatch it stays above
+   4.5 V (a run of the same deck with the enables saved, on commit 61cf8fe); a
+   rise in that time finds the undershoot paths off. With mismatch the worst
+   sample still gave 151.3 mV with 0.9 us at 1 mA, and from 1.1 us every
+   sample gave its settled-step figure. The circuit is unchanged: the
+   datasheet requires 0.5 us at 30 mA and 1.5 us at 1 mA after each release,
+   which rows ``undershoot_train`` and ``overshoot_train`` hold at every
+   corner and rows ``undershoot_train_mismatch`` and
+   ``overshoot_train_mismatch`` over the mismatch samples. Rows
+   ``undershoot_train_fast`` and ``undershoot_train_short`` keep the two
+   shorter trains as failing cases.
 
 Pass device and load
 --------------------

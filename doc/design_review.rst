@@ -191,8 +191,8 @@ named in ``doc/design_notes.rst``.
      - ``load_step``, ``load_step_off``, ``load_train``, ``model``
      - Met; halving it again moved ``undershoot_mv`` under 1 % (``signoff sim``, tt)
    * - R25
-     - With 0.25 us at each load level (ff_hot, 5.0 V) the undershoot paths were off: 289.2 mV.
+     - With mismatch a release can disable the undershoot paths about 1 us later: 0.7 us at 1 mA gave 306.8 mV at ff_hot.
      - moderate
-     - Datasheet requires 0.5 us at each level.
-     - ``load_train`` rows ``undershoot_train``, ``overshoot_train``, ``undershoot_train_fast``
-     - 0.5 us met at 122.5 mV; 0.25 us pending
+     - Datasheet: 0.5 us at 30 mA, 1.5 us at 1 mA.
+     - ``make train-sweep``, ``load_train``
+     - Met; shorter pending

@@ -98,6 +98,7 @@ Other targets make what CI does not:
 | `make datasheet-tables RUN="..."` | `doc/characteristics.rst` from the last `signoff run signoff/ldo.toml` |
 | `make layout-png` | the layout pictures `doc/layout_*.png` |
 | `make crossings` | each leaf bench at the corner crossings outside CI |
+| `make train-sweep` | `load_train` over the time at 1 mA and the time at 30 mA, at every corner and over mismatch at ff_hot, outside CI |
 
 The project needs these tools on the path: `signoff` (the sign-off command, read
 `signoff help`), ngspice, xschem, Magic, netgen, KLayout, OpenVAF, tclsh with
@@ -202,7 +203,7 @@ cap_mim_m3_1 and a current source with 300 ns edges.
 |---|---|---|
 | `load_step` | 1 to 30 to 1 mA after start-up, and from 0.1 mA to 30 and 50 mA (`ilow`, `ihigh`) | `vout_v`, `undershoot_mv`, `overshoot_mv` (both extremes from the first edge to the end; nothing is printed unless the output has settled within 3 % over the last microsecond at 30 mA and at 1 mA) |
 | `load_step_off` | the same top level with the buffer's path enables at ground, so the paths' worth is printed | `vout_v`, `undershoot_mv`, `overshoot_mv` |
-| `load_train` | six 1 to 30 to 1 mA pulses after start-up with `dwell` at each level, then a held step to 30 mA and back | `vout_v`, `undershoot_mv`, `overshoot_mv`, measured as for `load_step` from the first edge |
+| `load_train` | six 1 to 30 to 1 mA pulses after start-up with `thigh` at 30 mA and `tlow` at 1 mA after each release, then a held step to 30 mA and back | `vout_v`, `undershoot_mv`, `overshoot_mv`, measured as for `load_step` from the first edge |
 | `regulation` | supply ramps between 5.0 and 2.3 V at 25 mV/us at 0.1, 1, 10, 30 and 50 mA | `vout_min_v`, `vout_max_v` |
 | `loop` | loop broken between `vout` and `vsense`, two injections | `phase_margin_deg`, `ugf_hz`, `gain_margin_db` |
 | `psrr` | AC on the supply at 30 mA | `psrr_10k_db`, `psrr_1m_db` |
