@@ -89,13 +89,14 @@ A shorter time at 1 mA fails. After each release the feedback stays above 1.02
 ``vref`` for more than a microsecond. In mismatch sample 2 the slow window
 comparator trips on it and pulls ``under_enable`` low from about 0.9 to 1.2 us
 after the release begins, and a rise in that time finds the undershoot paths
-disabled; without mismatch ``under_enable`` stays high at ff_hot and 5.0 V (a
-run of the same deck with the enables saved, on commit 61cf8fe). So 0.5 us at
-30 mA with 0.7 us at 1 mA fails the 200 mV limit at ff_hot and 5.0 V with
-mismatch, in three of the eight samples, although the nominal circuit meets it
-there (row ``undershoot_train_short``). A train with 0.25 us at each level
-fails at ff_hot and 5.0 V without mismatch (row ``undershoot_train_fast``).
-Both are kept as failing cases in the open items.
+disabled; without mismatch ``under_enable`` stays high at ff_hot and 5.0 V
+(one run of the deck of commit 61cf8fe with the enables also saved, extracted
+core, samples 1 and 2). So 0.5 us at 30 mA with 0.7 us at 1 mA fails the
+200 mV limit at ff_hot and 5.0 V with mismatch, in three of the eight samples
+of the same sweep (259.7 to 306.8 mV), although the nominal circuit meets it
+there with 90.7 mV (row ``undershoot_train_short``). A train with 0.25 us at
+each level fails at ff_hot and 5.0 V without mismatch (row
+``undershoot_train_fast``). Both are kept as failing cases in the open items.
 
 Electrical characteristics
 --------------------------

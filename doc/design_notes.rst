@@ -509,20 +509,20 @@ Undershoot paths found disabled on a train of steps
    core, CI run on commit 1207720). With 0.5 us at 30 mA and 0.7 us at 1 mA
    the nominal circuit gives 90.7 mV there, but three of eight fixed-seed
    mismatch samples gave 259.7 to 306.8 mV (``make train-sweep`` on commit
-   61cf8fe). After each release ``fb`` stays above 1.02 ``vref`` for more than
-   a microsecond. In sample 2 the window comparator trips on it and pulls
-   ``under_enable`` below half the supply from 0.86 to 0.92 us until 1.12 to
-   1.19 us after the release begins, while without mismatch it stays above
-   4.5 V (a run of the same deck with the enables saved, on commit 61cf8fe); a
-   rise in that time finds the undershoot paths off. With mismatch the worst
-   sample still gave 151.3 mV with 0.9 us at 1 mA, and from 1.1 us every
-   sample gave its settled-step figure. The circuit is unchanged: the
-   datasheet requires 0.5 us at 30 mA and 1.5 us at 1 mA after each release,
-   which rows ``undershoot_train`` and ``overshoot_train`` hold at every
-   corner and rows ``undershoot_train_mismatch`` and
-   ``overshoot_train_mismatch`` over the mismatch samples. Rows
-   ``undershoot_train_fast`` and ``undershoot_train_short`` keep the two
-   shorter trains as failing cases.
+   61cf8fe, extracted core). After each release ``fb`` stays above 1.02
+   ``vref`` for more than a microsecond. In sample 2 the window comparator
+   trips on it and pulls ``under_enable`` below half the supply from 0.86 to
+   0.92 us until 1.12 to 1.19 us after the release begins, while without
+   mismatch it stays above 4.5 V (one run of the deck of commit 61cf8fe with
+   the enables also saved, extracted core); a rise in that time finds the
+   undershoot paths off. With mismatch the worst sample still gave 151.3 mV
+   with 0.9 us at 1 mA, and from 1.1 us every sample gave the same figure as
+   at 2 us. The circuit is unchanged: the datasheet requires 0.5 us at 30 mA
+   and 1.5 us at 1 mA after each release, which rows ``undershoot_train`` and
+   ``overshoot_train`` hold at every corner and rows
+   ``undershoot_train_mismatch`` and ``overshoot_train_mismatch`` over the
+   mismatch samples. Rows ``undershoot_train_fast`` and
+   ``undershoot_train_short`` keep the two shorter trains as failing cases.
 
 Pass device and load
 --------------------
@@ -929,6 +929,13 @@ there.
 
 Benches
 -------
+
+Corner sweep of trains ran mismatch samples at tt
+   The first corner runs of ``make train-sweep`` passed ``--corner`` with all
+   five corners, and ``signoff sim`` then also ran the samples of the rows
+   that have them, at tt and each swept point, which the target did not ask
+   for. The target now passes ``--samples 0`` to its corner runs,
+   and its mismatch runs name ff_hot and ``--samples 8`` themselves.
 
 DC sweeps found false points
    A DC sweep of the whole regulator stepped gmin at nearly every point and
